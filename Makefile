@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+CELLS := idac8_unit idac8_switch idac8_switch_binary idac8_bias idac8_holder
+CELL_NETLISTS := $(CELLS:%=build/spice/%.spice)
+GENERATED := build/logic/idac8_logic.spice build/netlist/idac8_array.spice build/benches/function_stimulus.spice
+
+.PHONY: all netlists test signoff clean
+
+all: netlists
+
+netlists: $(CELL_NETLISTS) $(GENERATED)
+
+# LEAF CELLS
+# xschem needs its own folder in HOME, and memory undo when several run at once.
+build/spice/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
+
+# LOGIC
+build/logic/idac8_logic.blif: logic/idac8_logic.sv logic/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c logic/synth.tcl -- $@
+
+build/logic/idac8_logic.spice: build/logic/idac8_logic.blif logic/spice.tcl
+	tclsh logic/spice.tcl $< $(KIT_CELLS) $@
+
+# ARRAY AND STIMULUS
+build/netlist/idac8_array.spice: netlist/array.tcl
+	@mkdir -p $(@D)
+	tclsh $< $@
+
+build/benches/function_stimulus.spice: benches/function_stimulus.tcl benches/function_schedule.tcl
+	@mkdir -p $(@D)
+	tclsh $< $@
+
+# Copy the generated files over their committed versions after a change to a generator
+update: $(GENERATED)
+	cp build/logic/idac8_logic.spice logic/
+	cp build/netlist/idac8_array.spice netlist/
+	cp build/benches/function_stimulus.spice benches/
+
+test:
+	tclsh tests/run.tcl
+
+signoff: netlists
+	signoff run signoff/idac8.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+IDAC8 linearity, every code as an operating point with IOUT held at vout
+
+.param vout=0.9
+
+.include netlist/idac8.spice
+.include netlist/idac8_array.spice
+.include logic/idac8_logic.spice
+
+* SUPPLIES
+VDDA VDDA 0 {vdd}
+VDDD VDDD 0 {vddd}
+VBENCH BENCH 0 {vddd}
+
+* REFERENCE
+IREF 0 IREF 5u
+RREF IREF 0 1G
+CREF IREF 0 1p
+
+* LOADS
+VOUT IOUT 0 {vout}
+RTEST ITEST TESTER 1k
+VTESTER TESTER 0 0.6
+CTEST ITEST 0 20p
+
+* CODE
+* Sweep one source through 0 to 255 and split it into bits ahead of the kit buffers.
+VCODE CODEVALUE 0 0
+BBIT0 BIT0 0 V={vddd} * (floor(v(CODEVALUE) + 0.5) - 2 * floor((v(CODEVALUE) + 0.5) / 2))
+BBIT1 BIT1 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 2) - 2 * floor((v(CODEVALUE) + 0.5) / 4))
+BBIT2 BIT2 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 4) - 2 * floor((v(CODEVALUE) + 0.5) / 8))
+BBIT3 BIT3 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 8) - 2 * floor((v(CODEVALUE) + 0.5) / 16))
+BBIT4 BIT4 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 16) - 2 * floor((v(CODEVALUE) + 0.5) / 32))
+BBIT5 BIT5 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 32) - 2 * floor((v(CODEVALUE) + 0.5) / 64))
+BBIT6 BIT6 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 64) - 2 * floor((v(CODEVALUE) + 0.5) / 128))
+BBIT7 BIT7 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 128) - 2 * floor((v(CODEVALUE) + 0.5) / 256))
+XBUF0 BIT0 0 0 BENCH BENCH CODE0 sky130_fd_sc_hd__buf_2
+XBUF1 BIT1 0 0 BENCH BENCH CODE1 sky130_fd_sc_hd__buf_2
+XBUF2 BIT2 0 0 BENCH BENCH CODE2 sky130_fd_sc_hd__buf_2
+XBUF3 BIT3 0 0 BENCH BENCH CODE3 sky130_fd_sc_hd__buf_2
+XBUF4 BIT4 0 0 BENCH BENCH CODE4 sky130_fd_sc_hd__buf_2
+XBUF5 BIT5 0 0 BENCH BENCH CODE5 sky130_fd_sc_hd__buf_2
+XBUF6 BIT6 0 0 BENCH BENCH CODE6 sky130_fd_sc_hd__buf_2
+XBUF7 BIT7 0 0 BENCH BENCH CODE7 sky130_fd_sc_hd__buf_2
+
+* CONTROLS
+XBUFTEST 0 0 0 BENCH BENCH TEST_EN sky130_fd_sc_hd__buf_2
+XBUFSTROBE 0 0 0 BENCH BENCH STROBE sky130_fd_sc_hd__buf_2
+XBUFRESET BENCH 0 0 BENCH BENCH RST_N sky130_fd_sc_hd__buf_2
+
+XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 TEST_EN STROBE RST_N idac8
+
+.control
+set num_threads=1
+save vout#branch xdut.xcore.vbp xdut.xcore.vbc vdda#branch
+dc VCODE 0 255 1
+let current = vout#branch
+wrdata linearity.dat current
+.endc
+
+.end

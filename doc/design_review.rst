@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corner with real loads. Each finding below gives the failing case, its severity, what we changed, and the run in this project that shows the fix. R1 to R11 are serious or fatal; R12 to R14 are minor. A second reading of the plan against the benches added S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold a standard pfet_01v8 source device needs about 1.3 V of VSG, so VBP falls to about 0.05 V and VBC below ground. The sinks that set both sit in triode and full scale collapses.
+     - fatal
+     - Every PMOS in the current path, and the VBC replica diode, is pfet_01v8_lvt. VBP sits near 0.48 V and VBC near 0.44 V at ss_cold, above the sinks' 0.35 V compliance.
+     - linearity bench prints VBP and VBC less their sinks' compliance at every corner; full_scale row
+   * - R2
+     - At ss_cold a thin-oxide switch with its well at VDDA needs about 1.2 V of VSG at 80 uA, leaving 0.13 V for the source device and cascode.
+     - fatal
+     - Switches are pfet_01v8_lvt, about 20/0.35, in an n-well tied to the segment node.
+     - inl and full_scale rows at 0.3 V and 0.9 V at every corner; cascode margin printed by the ripple bench
+   * - R3
+     - At ss_hot with IOUT at 0.9 V and VDDA in the ripple trough, the segment node stays put while the stack follows VDDA, so the cascode reaches its knee and ripple exceeds 1.25 uA.
+     - fatal
+     - The drain-side stack is closed at VDDA 1.66 V with 50 mV margins, an output-resistance line is added to the ripple budget, and 50 kOhm is the fallback resistor.
+     - supply_ripple row at 0.9 V; cascode_margin row (VSD less Vdsat in the trough)
+   * - R4
+     - VBP's tracking budget counted only capacitance to VSS, but IOUT, DUMP and the nodes of switched-on segments are quiet at 1 MHz too, and the reference sink adds its conductance.
+     - serious
+     - At most 30 fF from VBP to any quiet node, a cascoded sink above 5 MOhm, and VBP never crossing a segment wire or IOUT unshielded.
+     - vbp_tracking row; supply_ripple row (the extracted array is still to be drawn)
+   * - R5
+     - With 5 uA in DUMP (code 255) the holder's second pole is near 0.9 MHz, and plain Miller compensation leaves about 35 degrees.
+     - serious
+     - Miller capacitor with a nulling resistor of at least 1/gm of the sink at 5 uA.
+     - stability row at code 255 and code 0, IOUT at 0.3 V and 0.9 V
+   * - R6
+     - On a 255 to 0 step at ss_hot, 1.28 mA lands on DUMP while a 5 uA OTA needs about 12 ns to lift the sink gate. DUMP peaks above the cells' compliance and the dumped cells kick VBP.
+     - serious
+     - The holder's output stage is slew-boosted, so DUMP stays below VDDA less 0.7 V.
+     - dump_compliance row; settling bench prints the 255 to 0 and 255 to 128 times
+   * - R7
+     - An uncascoded input mirror with its sink at VBP and its diode 0.3 V higher copies IREF 1 to 9 % wrong.
+     - serious
+     - The mirror is cascoded on both sides and its bottom devices see equal VDS.
+     - full_scale row; mirror copy error printed by the linearity bench
+   * - R8
+     - A holder tail built as a unit replica falls into triode at IOUT 0.9 V and ss_cold, and its triode devices tie VBP to a quiet node.
+     - fatal
+     - The tail is an undegenerated PMOS biased from VBN through its own diode.
+     - supply_ripple and vbp_tracking rows at 0.9 V; stability row at 0.9 V; supply_current row
+   * - R9
+     - A 10 mV drop on VDDA across the array moves a unit by 3 %, and an even profile is not cancelled by the common centroid.
+     - serious
+     - At most 1 mV from the reference to any unit, a VDDA mesh symmetric about the centre, alternating thermometer order, mesh resistance added to the extracted netlist.
+     - comes with the drawn array (listed as open)
+   * - R10
+     - A bench reference with 10 MOhm of shunt loses 1.2 to 1.5 % of full scale before any circuit error.
+     - serious
+     - The bench reference has 1 GOhm and 1 pF.
+     - full_scale and function_full_scale rows
+   * - R11
+     - With IREF on before VDDA the input cascode has no bias, and after power-up VBP slews its decoupling at 5 uA for 10 to 15 us.
+     - serious
+     - The input cascode is biased from IREF itself, and the first code comes 30 us after the supplies start.
+     - function rows, from power-up with the reference on from t = 0
+   * - R12
+     - 64 um of 0.35 um res_high_po is about 65 kOhm, because the effective width is 0.326 um and the heads add resistance.
+     - minor
+     - The unit resistor is 59 um long.
+     - unit current and full_scale row
+   * - R13
+     - The holder tail's PMOS diode branch was missing from the current budget.
+     - minor
+     - Counted, 31 uA in all.
+     - supply_current row
+   * - R14
+     - The drain side was said to bind at ss_hot alone, but with lvt devices the gate side binds at ss_cold and the drain side at ss_hot.
+     - minor
+     - Both headroom tables are kept.
+     - every row at ss_cold and ss_hot
+   * - S1
+     - The function row is measured against the line through the measured codes 0 and 255, so a circuit that powers up with 4 uA units, or with a dead output, reads about 0 LSB.
+     - serious
+     - Code 255 after power-up must lie within 3 % of 1.275 mA and code 0 within 1 LSB of zero.
+     - function_full_scale and function_zero rows
+   * - S2
+     - No row judged the current at ITEST, so a stuck test switch or a select bus wired in reverse passed every row.
+     - serious
+     - In test mode, strobes 1 to 7 run at code 112 and 8 to 15 at code 240. ITEST must read 16 LSB and IOUT the code less the selected segment, and each segment's ITEST reading must match its own step at IOUT.
+     - test_select and test_read rows
