@@ -17,15 +17,13 @@ RREF IREF 0 1G
 CREF IREF 0 1p
 
 * DRIVER INPUT MODEL
-VSENSE IOUT LOAD 0
-CLOAD LOAD 0 5p
-RLOAD LOAD HOLD 200
+CLOAD IOUT 0 5p
+RLOAD IOUT HOLD 200
 VHOLD HOLD 0 0.6
 
 * TESTER
-VTESTSENSE ITEST TESTLOAD 0
-CTEST TESTLOAD 0 20p
-RTEST TESTLOAD TESTER 1k
+CTEST ITEST 0 20p
+RTEST ITEST TESTER 1k
 VTESTER TESTER 0 0.6
 
 * LOGIC INPUTS
@@ -45,10 +43,16 @@ XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 
 .control
 set num_threads=1
-save vsense#branch vtestsense#branch
+save iout itest
+
 * End of the schedule in benches/function_schedule.tcl
-tran 2n 71.5u uic
-wrdata function.dat vsense#branch vtestsense#branch
+tran 2n 71.5u 0 20n uic
+
+* Read currents across the load resistors, because trapezoidal steps ring on the
+* branch current of a source that feeds a capacitor.
+let output = (v(iout) - 0.6) / 200
+let test = (v(itest) - 0.6) / 1k
+wrdata function.dat output test
 .endc
 
 .end

@@ -45,11 +45,16 @@ XBUFRESET BENCH 0 0 BENCH BENCH RST_N sky130_fd_sc_hd__buf_2
 
 XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 TEST_EN STROBE RST_N idac8
 
+* Gear integration, because trapezoidal steps ring on the branch current of a source
+* that feeds a capacitor. The counter's flip-flops never clock in this testbench, and
+* they misbehave under Gear, so the function testbench keeps the default.
+.options method=gear
+
 .control
 set num_threads=1
-save vsense#branch xdut.xcore.dump vdda
-tran 0.5n 9u
-wrdata settling.dat vsense#branch xdut.xcore.dump vdda
+save vsense#branch xdut.dump vdda
+tran 0.5n 9u 0 5n
+wrdata settling.dat vsense#branch xdut.dump vdda
 .endc
 
 .end

@@ -7,19 +7,19 @@ V {}
 S {}
 E {}
 T {about 2 kOhm of series poly between the pin and the cascode gates} -360 -210 0 0 0.2 0.2 {}
-T {46 kOhm holds VCN 0.23 V above VBN, which leaves the bottom devices about 0.21 V} -360 -70 0 0 0.2 0.2 {}
+T {53 kOhm holds VCN 0.26 V above VBN, which keeps the bottom devices 60 mV out of triode at ff_hot} -360 -70 0 0 0.2 0.2 {}
 T {4/1, the same cascode as every sink} -360 90 0 0 0.2 0.2 {}
 T {4/2 sinks 5 uA at VBN} -360 230 0 0 0.2 0.2 {}
-T {cascode keeps the sink above 60 MOhm on VBP} -60 90 0 0 0.2 0.2 {}
-T {same VDS as MN_IN, so IREF is copied within 0.12 %} -60 230 0 0 0.2 0.2 {}
+T {a copy of MN_IN_CAS for each reference unit, A here and B below} -60 90 0 0 0.2 0.2 {}
+T {two separate copies of MN_IN at its VDS sink 10 uA, so IREF is copied within 0.12 % and each draws its own mismatch} -60 230 0 0 0.2 0.2 {}
 T {unit resistor, so VBC follows the resistor corner} 240 -210 0 0 0.2 0.2 {}
-T {4/2.7 drops 0.27 V more than MC at tt, which sets MP's VSD} 240 -70 0 0 0.2 0.2 {}
+T {4/1.5 splits the stack so MP and MC both stay about 60 mV out of triode at 1.66 V} 240 -70 0 0 0.2 0.2 {}
 T {5 uA copy for the VBC generator} 240 230 0 0 0.2 0.2 {}
-T {two unit resistors per leg carry 2.5 uA, as one unit at 5 uA} 540 -570 0 0 0.2 0.2 {}
-T {MPs in series below both resistors, the series order closest to one unit} 540 -310 0 0 0.2 0.2 {}
-T {MC pair per leg, drain on VBP closes the diode across the cascode} 540 -30 0 0 0.2 0.2 {}
-T {lvt PMOS held in inversion (VSG at least 0.75 V), 32 pF at ff_hot in a quarter of the MIM area} 1140 -210 0 0 0.2 0.2 {}
-T {11 pF to VDDA, since a larger one delays VBC at start-up for little ripple gain} 1140 -10 0 0 0.2 0.2 {}
+T {unit resistor} 540 -450 0 0 0.2 0.2 {}
+T {unit MP, 20/1.6 in two fingers} 540 -310 0 0 0.2 0.2 {}
+T {unit MC, drain on VBP closes the diode across the cascode} 540 -170 0 0 0.2 0.2 {}
+T {lvt PMOS held in inversion, 63 pF, the most that still lets VBP settle within 1 mV by 26 us at ss_cold} 1140 -210 0 0 0.2 0.2 {}
+T {23 pF, since a larger one settles VBC after VBP for little ripple gain} 1140 -10 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -640 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -700 -600 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -560 0 0 {name=p3 lab=IREF}
@@ -36,7 +36,7 @@ C {lab_pin.sym} -400 -230 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} -400 -170 0 0 {name=l2 lab=VCN}
 C {lab_pin.sym} -420 -200 0 0 {name=l3 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} -400 -60 0 0 {name=R_SHIFT
-L=45
+L=52
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -77,7 +77,7 @@ C {lab_pin.sym} -400 210 0 0 {name=l11 lab=MIRROR_IN}
 C {lab_pin.sym} -440 240 0 0 {name=l12 lab=VBN}
 C {lab_pin.sym} -400 240 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} -400 270 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -120 100 0 0 {name=MN_REF_CAS
+C {sky130_fd_pr/nfet_01v8.sym} -120 100 0 0 {name=MN_REF_CAS_A
 L=1
 W=4
 nf=1
@@ -93,8 +93,8 @@ spiceprefix=X}
 C {lab_pin.sym} -100 70 0 0 {name=l15 lab=VBP}
 C {lab_pin.sym} -140 100 0 0 {name=l16 lab=VCN}
 C {lab_pin.sym} -100 100 0 0 {name=l17 lab=VSS}
-C {lab_pin.sym} -100 130 0 0 {name=l18 lab=MIRROR_REF}
-C {sky130_fd_pr/nfet_01v8.sym} -120 240 0 0 {name=MN_REF
+C {lab_pin.sym} -100 130 0 0 {name=l18 lab=REFERENCE_TAIL_A}
+C {sky130_fd_pr/nfet_01v8.sym} -120 240 0 0 {name=MN_REF_A
 L=2
 W=4
 nf=1
@@ -107,10 +107,44 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} -100 210 0 0 {name=l19 lab=MIRROR_REF}
+C {lab_pin.sym} -100 210 0 0 {name=l19 lab=REFERENCE_TAIL_A}
 C {lab_pin.sym} -140 240 0 0 {name=l20 lab=VBN}
 C {lab_pin.sym} -100 240 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} -100 270 0 0 {name=l22 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -120 420 0 0 {name=MN_REF_CAS_B
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -100 390 0 0 {name=l915 lab=VBP}
+C {lab_pin.sym} -140 420 0 0 {name=l916 lab=VCN}
+C {lab_pin.sym} -100 420 0 0 {name=l917 lab=VSS}
+C {lab_pin.sym} -100 450 0 0 {name=l918 lab=REFERENCE_TAIL_B}
+C {sky130_fd_pr/nfet_01v8.sym} -120 560 0 0 {name=MN_REF_B
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -100 530 0 0 {name=l919 lab=REFERENCE_TAIL_B}
+C {lab_pin.sym} -140 560 0 0 {name=l920 lab=VBN}
+C {lab_pin.sym} -100 560 0 0 {name=l921 lab=VSS}
+C {lab_pin.sym} -100 590 0 0 {name=l922 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -200 0 0 {name=R_VBC
 L=59
 model=res_high_po_0p35
@@ -120,7 +154,7 @@ C {lab_pin.sym} 200 -230 0 0 {name=l23 lab=VDDA}
 C {lab_pin.sym} 200 -170 0 0 {name=l24 lab=GEN_SOURCE}
 C {lab_pin.sym} 180 -200 0 0 {name=l25 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -60 0 0 {name=MP_VBC
-L=2.7
+L=1.5
 W=4
 nf=1
 mult=1
@@ -152,7 +186,7 @@ spiceprefix=X}
 C {lab_pin.sym} 200 70 0 0 {name=l30 lab=VBC}
 C {lab_pin.sym} 160 100 0 0 {name=l31 lab=VCN}
 C {lab_pin.sym} 200 100 0 0 {name=l32 lab=VSS}
-C {lab_pin.sym} 200 130 0 0 {name=l33 lab=MIRROR_VBC}
+C {lab_pin.sym} 200 130 0 0 {name=l33 lab=CASCODE_TAIL}
 C {sky130_fd_pr/nfet_01v8.sym} 180 240 0 0 {name=MN_VBC
 L=2
 W=4
@@ -166,28 +200,37 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 200 210 0 0 {name=l34 lab=MIRROR_VBC}
+C {lab_pin.sym} 200 210 0 0 {name=l34 lab=CASCODE_TAIL}
 C {lab_pin.sym} 160 240 0 0 {name=l35 lab=VBN}
 C {lab_pin.sym} 200 240 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 200 270 0 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 -560 0 0 {name=RA1
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 -440 0 0 {name=R_REF_A
 L=59
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 500 -590 0 0 {name=l38 lab=VDDA}
-C {lab_pin.sym} 500 -530 0 0 {name=l39 lab=LEG_A_MID}
-C {lab_pin.sym} 480 -560 0 0 {name=l40 lab=VDDA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 -440 0 0 {name=RA2
-L=59
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 500 -470 0 0 {name=l41 lab=LEG_A_MID}
-C {lab_pin.sym} 500 -410 0 0 {name=l42 lab=LEG_A_SOURCE}
-C {lab_pin.sym} 480 -440 0 0 {name=l43 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -300 0 0 {name=MPA1
-L=2.7
+C {lab_pin.sym} 500 -470 0 0 {name=l38 lab=VDDA}
+C {lab_pin.sym} 500 -410 0 0 {name=l39 lab=REF_A_SOURCE}
+C {lab_pin.sym} 480 -440 0 0 {name=l40 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -300 0 0 {name=MP_REF_A
+L=1.6
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 500 -330 0 0 {name=l41 lab=REF_A_SOURCE}
+C {lab_pin.sym} 460 -300 0 0 {name=l42 lab=VBP}
+C {lab_pin.sym} 500 -300 0 0 {name=l43 lab=VDDA}
+C {lab_pin.sym} 500 -270 0 0 {name=l44 lab=REF_A_DRAIN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -160 0 0 {name=MC_REF_A
+L=0.5
 W=12
 nf=2
 mult=1
@@ -199,79 +242,37 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 500 -330 0 0 {name=l44 lab=LEG_A_SOURCE}
-C {lab_pin.sym} 460 -300 0 0 {name=l45 lab=VBP}
-C {lab_pin.sym} 500 -300 0 0 {name=l46 lab=VDDA}
-C {lab_pin.sym} 500 -270 0 0 {name=l47 lab=LEG_A_STACK}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -160 0 0 {name=MPA2
-L=2.7
-W=12
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 500 -190 0 0 {name=l48 lab=LEG_A_STACK}
-C {lab_pin.sym} 460 -160 0 0 {name=l49 lab=VBP}
-C {lab_pin.sym} 500 -160 0 0 {name=l50 lab=VDDA}
-C {lab_pin.sym} 500 -130 0 0 {name=l51 lab=LEG_A_DRAIN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -20 0 0 {name=MCA1
-L=0.5
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 500 -50 0 0 {name=l52 lab=LEG_A_DRAIN}
-C {lab_pin.sym} 460 -20 0 0 {name=l53 lab=VBC}
-C {lab_pin.sym} 500 -20 0 0 {name=l54 lab=VDDA}
-C {lab_pin.sym} 500 10 0 0 {name=l55 lab=LEG_A_CASCODE}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 120 0 0 {name=MCA2
-L=0.5
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 500 90 0 0 {name=l56 lab=LEG_A_CASCODE}
-C {lab_pin.sym} 460 120 0 0 {name=l57 lab=VBC}
-C {lab_pin.sym} 500 120 0 0 {name=l58 lab=VDDA}
-C {lab_pin.sym} 500 150 0 0 {name=l59 lab=VBP}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -560 0 0 {name=RB1
+C {lab_pin.sym} 500 -190 0 0 {name=l45 lab=REF_A_DRAIN}
+C {lab_pin.sym} 460 -160 0 0 {name=l46 lab=VBC}
+C {lab_pin.sym} 500 -160 0 0 {name=l47 lab=VDDA}
+C {lab_pin.sym} 500 -130 0 0 {name=l48 lab=VBP}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -440 0 0 {name=R_REF_B
 L=59
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 -590 0 0 {name=l60 lab=VDDA}
-C {lab_pin.sym} 800 -530 0 0 {name=l61 lab=LEG_B_MID}
-C {lab_pin.sym} 780 -560 0 0 {name=l62 lab=VDDA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -440 0 0 {name=RB2
-L=59
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 800 -470 0 0 {name=l63 lab=LEG_B_MID}
-C {lab_pin.sym} 800 -410 0 0 {name=l64 lab=LEG_B_SOURCE}
-C {lab_pin.sym} 780 -440 0 0 {name=l65 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -300 0 0 {name=MPB1
-L=2.7
+C {lab_pin.sym} 800 -470 0 0 {name=l49 lab=VDDA}
+C {lab_pin.sym} 800 -410 0 0 {name=l50 lab=REF_B_SOURCE}
+C {lab_pin.sym} 780 -440 0 0 {name=l51 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -300 0 0 {name=MP_REF_B
+L=1.6
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 800 -330 0 0 {name=l52 lab=REF_B_SOURCE}
+C {lab_pin.sym} 760 -300 0 0 {name=l53 lab=VBP}
+C {lab_pin.sym} 800 -300 0 0 {name=l54 lab=VDDA}
+C {lab_pin.sym} 800 -270 0 0 {name=l55 lab=REF_B_DRAIN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -160 0 0 {name=MC_REF_B
+L=0.5
 W=12
 nf=2
 mult=1
@@ -283,66 +284,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 800 -330 0 0 {name=l66 lab=LEG_B_SOURCE}
-C {lab_pin.sym} 760 -300 0 0 {name=l67 lab=VBP}
-C {lab_pin.sym} 800 -300 0 0 {name=l68 lab=VDDA}
-C {lab_pin.sym} 800 -270 0 0 {name=l69 lab=LEG_B_STACK}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -160 0 0 {name=MPB2
-L=2.7
-W=12
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 800 -190 0 0 {name=l70 lab=LEG_B_STACK}
-C {lab_pin.sym} 760 -160 0 0 {name=l71 lab=VBP}
-C {lab_pin.sym} 800 -160 0 0 {name=l72 lab=VDDA}
-C {lab_pin.sym} 800 -130 0 0 {name=l73 lab=LEG_B_DRAIN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -20 0 0 {name=MCB1
-L=0.5
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 800 -50 0 0 {name=l74 lab=LEG_B_DRAIN}
-C {lab_pin.sym} 760 -20 0 0 {name=l75 lab=VBC}
-C {lab_pin.sym} 800 -20 0 0 {name=l76 lab=VDDA}
-C {lab_pin.sym} 800 10 0 0 {name=l77 lab=LEG_B_CASCODE}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 120 0 0 {name=MCB2
-L=0.5
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 800 90 0 0 {name=l78 lab=LEG_B_CASCODE}
-C {lab_pin.sym} 760 120 0 0 {name=l79 lab=VBC}
-C {lab_pin.sym} 800 120 0 0 {name=l80 lab=VDDA}
-C {lab_pin.sym} 800 150 0 0 {name=l81 lab=VBP}
+C {lab_pin.sym} 800 -190 0 0 {name=l56 lab=REF_B_DRAIN}
+C {lab_pin.sym} 760 -160 0 0 {name=l57 lab=VBC}
+C {lab_pin.sym} 800 -160 0 0 {name=l58 lab=VDDA}
+C {lab_pin.sym} 800 -130 0 0 {name=l59 lab=VBP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -200 0 0 {name=C_VBP
 L=10
 W=10
 nf=1
-mult=44
+mult=88
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -351,15 +301,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1100 -230 0 0 {name=l82 lab=VDDA}
-C {lab_pin.sym} 1060 -200 0 0 {name=l83 lab=VBP}
-C {lab_pin.sym} 1100 -200 0 0 {name=l84 lab=VDDA}
-C {lab_pin.sym} 1100 -170 0 0 {name=l85 lab=VDDA}
+C {lab_pin.sym} 1100 -230 0 0 {name=l60 lab=VDDA}
+C {lab_pin.sym} 1060 -200 0 0 {name=l61 lab=VBP}
+C {lab_pin.sym} 1100 -200 0 0 {name=l62 lab=VDDA}
+C {lab_pin.sym} 1100 -170 0 0 {name=l63 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=C_VBC
 L=10
 W=10
 nf=1
-mult=16
+mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -368,7 +318,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l86 lab=VDDA}
-C {lab_pin.sym} 1060 0 0 0 {name=l87 lab=VBC}
-C {lab_pin.sym} 1100 0 0 0 {name=l88 lab=VDDA}
-C {lab_pin.sym} 1100 30 0 0 {name=l89 lab=VDDA}
+C {lab_pin.sym} 1100 -30 0 0 {name=l64 lab=VDDA}
+C {lab_pin.sym} 1060 0 0 0 {name=l65 lab=VBC}
+C {lab_pin.sym} 1100 0 0 0 {name=l66 lab=VDDA}
+C {lab_pin.sym} 1100 30 0 0 {name=l67 lab=VDDA}

@@ -13,8 +13,8 @@ C {ipin.sym} -600 -480 0 0 {name=p4 lab=VCN}
 C {ipin.sym} -600 -440 0 0 {name=p5 lab=VBP}
 C {ipin.sym} -600 -400 0 0 {name=p6 lab=VBC}
 C {ipin.sym} -600 -360 0 0 {name=p7 lab=IOUT}
-C {ipin.sym} -600 -340 0 0 {name=p9 lab=SENSE}
-C {iopin.sym} -600 -320 0 0 {name=p8 lab=DUMP}
+C {ipin.sym} -600 -320 0 0 {name=p8 lab=SENSE}
+C {iopin.sym} -600 -280 0 0 {name=p9 lab=DUMP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -600 0 0 {name=RKEEP
 L=59
 model=res_high_po_0p35
@@ -25,8 +25,8 @@ C {lab_pin.sym} 0 -570 0 0 {name=l2 lab=KEEP_SOURCE}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=VDDA}
 T {unit copy, 60 kOhm for 5 uA} 80 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -460 0 0 {name=MKEEP
-L=2.7
-W=12
+L=1.6
+W=20
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -44,8 +44,8 @@ C {lab_pin.sym} 0 -430 0 0 {name=l7 lab=KEEP_DRAIN}
 T {unit copy, keeps 5 uA in the sink at code 255} 60 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -320 0 0 {name=MKEEPC
 L=0.5
-W=8
-nf=1
+W=12
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -62,8 +62,8 @@ C {lab_pin.sym} 0 -290 0 0 {name=l11 lab=DUMP}
 T {unit copy} 60 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -600 0 0 {name=MDIODE
 L=2
-W=40
-nf=4
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -77,7 +77,7 @@ C {lab_pin.sym} 600 -630 0 0 {name=l12 lab=VDDA}
 C {lab_pin.sym} 560 -600 0 0 {name=l13 lab=PBIAS}
 C {lab_pin.sym} 600 -600 0 0 {name=l14 lab=VDDA}
 C {lab_pin.sym} 600 -570 0 0 {name=l15 lab=PBIAS}
-T {wide and long so the tail copies it at low VSD} 660 -610 0 0 0.2 0.2 {}
+T {2.5 uA, same density as the tail so it copies at low VSD} 660 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -460 0 0 {name=MBIASC
 L=1
 W=4
@@ -98,7 +98,7 @@ C {lab_pin.sym} 600 -430 0 0 {name=l19 lab=BIAS_LOW}
 T {matches the bias block cascode} 660 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -320 0 0 {name=MBIAS
 L=2
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -113,7 +113,7 @@ C {lab_pin.sym} 600 -350 0 0 {name=l20 lab=BIAS_LOW}
 C {lab_pin.sym} 560 -320 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 600 -320 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 600 -290 0 0 {name=l23 lab=VSS}
-T {5 uA at VBN} 660 -330 0 0 0.2 0.2 {}
+T {half a VBN unit, 2.5 uA} 660 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -600 0 0 {name=MTAIL
 L=2
 W=28
@@ -235,6 +235,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -320 0 0 {name=CMILLER model=cap_mim_m3_1
 C {lab_pin.sym} 1800 -350 0 0 {name=l51 lab=DUMP}
 C {lab_pin.sym} 1800 -290 0 0 {name=l52 lab=ZERO}
 T {about 1 pF} 1880 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -180 0 0 {name=CDUMP model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -210 0 0 {name=l53 lab=DUMP}
+C {lab_pin.sym} 1800 -150 0 0 {name=l54 lab=VSS}
+T {about 2.6 pF, slows the DUMP rise for the kick, more costs margin at ff_hot} 1880 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -600 0 0 {name=MKICKB
 L=4
 W=0.42
@@ -248,10 +252,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 2400 -630 0 0 {name=l53 lab=VDDA}
-C {lab_pin.sym} 2360 -600 0 0 {name=l54 lab=PBIAS}
-C {lab_pin.sym} 2400 -600 0 0 {name=l55 lab=VDDA}
-C {lab_pin.sym} 2400 -570 0 0 {name=l56 lab=KICK}
+C {lab_pin.sym} 2400 -630 0 0 {name=l55 lab=VDDA}
+C {lab_pin.sym} 2360 -600 0 0 {name=l56 lab=PBIAS}
+C {lab_pin.sym} 2400 -600 0 0 {name=l57 lab=VDDA}
+C {lab_pin.sym} 2400 -570 0 0 {name=l58 lab=KICK}
 T {long, sets a rest current well under 1 uA} 2460 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 -460 0 0 {name=MKICKD
 L=0.15
@@ -266,18 +270,18 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2400 -490 0 0 {name=l57 lab=KICK}
-C {lab_pin.sym} 2360 -460 0 0 {name=l58 lab=KICK}
-C {lab_pin.sym} 2400 -460 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 2400 -430 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 2400 -490 0 0 {name=l59 lab=KICK}
+C {lab_pin.sym} 2360 -460 0 0 {name=l60 lab=KICK}
+C {lab_pin.sym} 2400 -460 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 2400 -430 0 0 {name=l62 lab=VSS}
 T {holds KICK just below threshold} 2460 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -320 0 0 {name=CKICK model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -350 0 0 {name=l61 lab=DUMP}
-C {lab_pin.sym} 2400 -290 0 0 {name=l62 lab=KICK}
-T {couples a fast DUMP rise into KICK} 2480 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -320 0 0 {name=CKICK model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -350 0 0 {name=l63 lab=DUMP}
+C {lab_pin.sym} 2400 -290 0 0 {name=l64 lab=KICK}
+T {about 0.8 pF, couples a fast DUMP rise into KICK} 2480 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 -180 0 0 {name=MKICK
 L=0.15
-W=2.52
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -288,11 +292,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2400 -210 0 0 {name=l63 lab=BOOST}
-C {lab_pin.sym} 2360 -180 0 0 {name=l64 lab=KICK}
-C {lab_pin.sym} 2400 -180 0 0 {name=l65 lab=VSS}
-C {lab_pin.sym} 2400 -150 0 0 {name=l66 lab=VSS}
-T {six times MKICKD} 2460 -190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 -210 0 0 {name=l65 lab=BOOST}
+C {lab_pin.sym} 2360 -180 0 0 {name=l66 lab=KICK}
+C {lab_pin.sym} 2400 -180 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 2400 -150 0 0 {name=l68 lab=VSS}
+T {twelve times MKICKD} 2460 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -40 0 0 {name=MPULL
 L=0.35
 W=4
@@ -306,14 +310,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 2400 -70 0 0 {name=l67 lab=VDDA}
-C {lab_pin.sym} 2360 -40 0 0 {name=l68 lab=PBIAS}
-C {lab_pin.sym} 2400 -40 0 0 {name=l69 lab=VDDA}
-C {lab_pin.sym} 2400 -10 0 0 {name=l70 lab=BOOST}
+C {lab_pin.sym} 2400 -70 0 0 {name=l69 lab=VDDA}
+C {lab_pin.sym} 2360 -40 0 0 {name=l70 lab=PBIAS}
+C {lab_pin.sym} 2400 -40 0 0 {name=l71 lab=VDDA}
+C {lab_pin.sym} 2400 -10 0 0 {name=l72 lab=BOOST}
 T {holds BOOST at VDDA against the rest current of MKICK} 2460 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2380 100 0 0 {name=MBOOST
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -324,8 +328,80 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2400 70 0 0 {name=l71 lab=VDDA}
-C {lab_pin.sym} 2360 100 0 0 {name=l72 lab=BOOST}
-C {lab_pin.sym} 2400 100 0 0 {name=l73 lab=VDDA}
-C {lab_pin.sym} 2400 130 0 0 {name=l74 lab=GATE}
-T {standard Vt for low leakage when off at ff_hot} 2460 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 70 0 0 {name=l73 lab=VDDA}
+C {lab_pin.sym} 2360 100 0 0 {name=l74 lab=BOOST}
+C {lab_pin.sym} 2400 100 0 0 {name=l75 lab=VDDA}
+C {lab_pin.sym} 2400 130 0 0 {name=l76 lab=GATE}
+T {standard Vt, its leakage at ff_hot sets the offset at code 255} 2460 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 -600 0 0 {name=MFLOORB
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 3000 -630 0 0 {name=l77 lab=VDDA}
+C {lab_pin.sym} 2960 -600 0 0 {name=l78 lab=PBIAS}
+C {lab_pin.sym} 3000 -600 0 0 {name=l79 lab=VDDA}
+C {lab_pin.sym} 3000 -570 0 0 {name=l80 lab=FLOOR}
+T {about 0.12 uA} 3060 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 -460 0 0 {name=MFLOORR
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 3000 -490 0 0 {name=l81 lab=FLOOR}
+C {lab_pin.sym} 2960 -460 0 0 {name=l82 lab=FLOOR}
+C {lab_pin.sym} 3000 -460 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 3000 -430 0 0 {name=l84 lab=FLOOR_LOW}
+T {replica of MFLOOR} 3060 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 -320 0 0 {name=MSINKR
+L=0.15
+W=120
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 3000 -350 0 0 {name=l85 lab=FLOOR_LOW}
+C {lab_pin.sym} 2960 -320 0 0 {name=l86 lab=FLOOR_LOW}
+C {lab_pin.sym} 3000 -320 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 3000 -290 0 0 {name=l88 lab=VSS}
+T {sink replica, puts the floor below the 5 uA gate voltage} 3060 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 -180 0 0 {name=MFLOOR
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 3000 -210 0 0 {name=l89 lab=VDDA}
+C {lab_pin.sym} 2960 -180 0 0 {name=l90 lab=FLOOR}
+C {lab_pin.sym} 3000 -180 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 3000 -150 0 0 {name=l92 lab=GATE}
+T {follower, stops the OTA from pulling GATE to 0 V on a rising code} 3060 -190 0 0 0.2 0.2 {}

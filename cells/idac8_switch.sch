@@ -21,35 +21,23 @@ T {L 0.3 for leakage at ff_hot} 1260 -610 0 0 0.2 0.2 {}
 T {L 0.3 for leakage at ff_hot} 1960 -610 0 0 0.2 0.2 {}
 T {DRIVERS AND SWITCHES} -300 0 0 0 0.3 0.3 {}
 T {OUT WAY} -300 80 0 0 0.3 0.3 {}
-T {pass gate matches the delay of the complement inverter} -240 190 0 0 0.2 0.2 {}
 T {balanced against the n side for matched edges} 60 190 0 0 0.2 0.2 {}
 T {about 0.5 ns into the switch gate} 60 290 0 0 0.2 0.2 {}
-T {rise set to cancel the switch gate kick} 60 490 0 0 0.2 0.2 {}
-T {fall set to cancel the switch gate kick} 60 590 0 0 0.2 0.2 {}
 T {weak, so CONFIRM rises late} 360 190 0 0 0.2 0.2 {}
 T {strong, trips only with the gate near VSS} 360 290 0 0 0.2 0.2 {}
 T {40/0.35 drops under 30 mV in triode} 360 490 0 0 0.2 0.2 {}
-T {copy of the switch, gate driven in antiphase} 660 490 0 0 0.2 0.2 {}
 T {DUMP WAY} 1000 80 0 0 0.3 0.3 {}
-T {pass gate matches the delay of the complement inverter} 1060 190 0 0 0.2 0.2 {}
 T {balanced against the n side for matched edges} 1360 190 0 0 0.2 0.2 {}
 T {about 0.5 ns into the switch gate} 1360 290 0 0 0.2 0.2 {}
-T {rise set to cancel the switch gate kick} 1360 490 0 0 0.2 0.2 {}
-T {fall set to cancel the switch gate kick} 1360 590 0 0 0.2 0.2 {}
 T {weak, so CONFIRM rises late} 1660 190 0 0 0.2 0.2 {}
 T {strong, trips only with the gate near VSS} 1660 290 0 0 0.2 0.2 {}
 T {40/0.35 drops under 30 mV in triode} 1660 490 0 0 0.2 0.2 {}
-T {copy of the switch, gate driven in antiphase} 1960 490 0 0 0.2 0.2 {}
 T {TEST WAY} 2300 80 0 0 0.3 0.3 {}
-T {pass gate matches the delay of the complement inverter} 2360 190 0 0 0.2 0.2 {}
 T {balanced against the n side for matched edges} 2660 190 0 0 0.2 0.2 {}
 T {about 0.5 ns into the switch gate} 2660 290 0 0 0.2 0.2 {}
-T {rise set to cancel the switch gate kick} 2660 490 0 0 0.2 0.2 {}
-T {fall set to cancel the switch gate kick} 2660 590 0 0 0.2 0.2 {}
 T {weak, so CONFIRM rises late} 2960 190 0 0 0.2 0.2 {}
 T {strong, trips only with the gate near VSS} 2960 290 0 0 0.2 0.2 {}
-T {40/0.35 drops under 30 mV in triode} 2960 490 0 0 0.2 0.2 {}
-T {copy of the switch, gate driven in antiphase} 3260 490 0 0 0.2 0.2 {}
+T {10/0.35, test mode only, so its gate couples little supply ripple into the segment while off} 2960 490 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -600 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=ON}
@@ -568,40 +556,6 @@ C {lab_pin.sym} 2220 -430 0 0 {name=l117 lab=SINK_TEST}
 C {lab_pin.sym} 2180 -400 0 0 {name=l118 lab=SELECT_B}
 C {lab_pin.sym} 2220 -370 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 2220 -400 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MPASSON
-L=0.3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} -280 170 0 0 {name=l121 lab=DELAYED_OUT}
-C {lab_pin.sym} -320 200 0 0 {name=l122 lab=VDDA}
-C {lab_pin.sym} -280 230 0 0 {name=l123 lab=ENABLE_OUT}
-C {lab_pin.sym} -280 200 0 0 {name=l124 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 300 0 0 {name=MPASSOP
-L=0.3
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} -280 330 0 0 {name=l125 lab=DELAYED_OUT}
-C {lab_pin.sym} -320 300 0 0 {name=l126 lab=VSS}
-C {lab_pin.sym} -280 270 0 0 {name=l127 lab=ENABLE_OUT}
-C {lab_pin.sym} -280 300 0 0 {name=l128 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MDRVOP
 L=0.3
 W=3.5
@@ -616,7 +570,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l129 lab=GATE_OUT}
-C {lab_pin.sym} -20 200 0 0 {name=l130 lab=DELAYED_OUT}
+C {lab_pin.sym} -20 200 0 0 {name=l130 lab=ENABLE_OUT}
 C {lab_pin.sym} 20 170 0 0 {name=l131 lab=VDDA}
 C {lab_pin.sym} 20 200 0 0 {name=l132 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MDRVON
@@ -633,77 +587,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l133 lab=GATE_OUT}
-C {lab_pin.sym} -20 300 0 0 {name=l134 lab=DELAYED_OUT}
+C {lab_pin.sym} -20 300 0 0 {name=l134 lab=ENABLE_OUT}
 C {lab_pin.sym} 20 330 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l136 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 500 0 0 {name=MCPLOP
-L=0.3
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} -280 530 0 0 {name=l137 lab=DISABLE_OUT}
-C {lab_pin.sym} -320 500 0 0 {name=l138 lab=ENABLE_OUT}
-C {lab_pin.sym} -280 470 0 0 {name=l139 lab=VDDA}
-C {lab_pin.sym} -280 500 0 0 {name=l140 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} -300 600 0 0 {name=MCPLON
-L=0.3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} -280 570 0 0 {name=l141 lab=DISABLE_OUT}
-C {lab_pin.sym} -320 600 0 0 {name=l142 lab=ENABLE_OUT}
-C {lab_pin.sym} -280 630 0 0 {name=l143 lab=VSS}
-C {lab_pin.sym} -280 600 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MDUMOP
-L=0.3
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 530 0 0 {name=l145 lab=DUMMY_OUT}
-C {lab_pin.sym} -20 500 0 0 {name=l146 lab=DISABLE_OUT}
-C {lab_pin.sym} 20 470 0 0 {name=l147 lab=VDDA}
-C {lab_pin.sym} 20 500 0 0 {name=l148 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MDUMON
-L=0.3
-W=0.7
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l149 lab=DUMMY_OUT}
-C {lab_pin.sym} -20 600 0 0 {name=l150 lab=DISABLE_OUT}
-C {lab_pin.sym} 20 630 0 0 {name=l151 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l152 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MSNSOP
 L=0.5
 W=0.84
@@ -755,57 +641,6 @@ C {lab_pin.sym} 320 530 0 0 {name=l161 lab=IOUT}
 C {lab_pin.sym} 280 500 0 0 {name=l162 lab=GATE_OUT}
 C {lab_pin.sym} 320 470 0 0 {name=l163 lab=SEGMENT}
 C {lab_pin.sym} 320 500 0 0 {name=l164 lab=SEGMENT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=MDUMO
-L=0.35
-W=40
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 620 530 0 0 {name=l165 lab=SEGMENT}
-C {lab_pin.sym} 580 500 0 0 {name=l166 lab=DUMMY_OUT}
-C {lab_pin.sym} 620 470 0 0 {name=l167 lab=SEGMENT}
-C {lab_pin.sym} 620 500 0 0 {name=l168 lab=SEGMENT}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MPASSDN
-L=0.3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l169 lab=DELAYED_DUMP}
-C {lab_pin.sym} 980 200 0 0 {name=l170 lab=VDDA}
-C {lab_pin.sym} 1020 230 0 0 {name=l171 lab=ENABLE_DUMP}
-C {lab_pin.sym} 1020 200 0 0 {name=l172 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MPASSDP
-L=0.3
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1020 330 0 0 {name=l173 lab=DELAYED_DUMP}
-C {lab_pin.sym} 980 300 0 0 {name=l174 lab=VSS}
-C {lab_pin.sym} 1020 270 0 0 {name=l175 lab=ENABLE_DUMP}
-C {lab_pin.sym} 1020 300 0 0 {name=l176 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MDRVDP
 L=0.3
 W=3.5
@@ -820,7 +655,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l177 lab=GATE_DUMP}
-C {lab_pin.sym} 1280 200 0 0 {name=l178 lab=DELAYED_DUMP}
+C {lab_pin.sym} 1280 200 0 0 {name=l178 lab=ENABLE_DUMP}
 C {lab_pin.sym} 1320 170 0 0 {name=l179 lab=VDDA}
 C {lab_pin.sym} 1320 200 0 0 {name=l180 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MDRVDN
@@ -837,77 +672,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 0 {name=l181 lab=GATE_DUMP}
-C {lab_pin.sym} 1280 300 0 0 {name=l182 lab=DELAYED_DUMP}
+C {lab_pin.sym} 1280 300 0 0 {name=l182 lab=ENABLE_DUMP}
 C {lab_pin.sym} 1320 330 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 1320 300 0 0 {name=l184 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MCPLDP
-L=0.3
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1020 530 0 0 {name=l185 lab=DISABLE_DUMP}
-C {lab_pin.sym} 980 500 0 0 {name=l186 lab=ENABLE_DUMP}
-C {lab_pin.sym} 1020 470 0 0 {name=l187 lab=VDDA}
-C {lab_pin.sym} 1020 500 0 0 {name=l188 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MCPLDN
-L=0.3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 0 {name=l189 lab=DISABLE_DUMP}
-C {lab_pin.sym} 980 600 0 0 {name=l190 lab=ENABLE_DUMP}
-C {lab_pin.sym} 1020 630 0 0 {name=l191 lab=VSS}
-C {lab_pin.sym} 1020 600 0 0 {name=l192 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MDUMDP
-L=0.3
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1320 530 0 0 {name=l193 lab=DUMMY_DUMP}
-C {lab_pin.sym} 1280 500 0 0 {name=l194 lab=DISABLE_DUMP}
-C {lab_pin.sym} 1320 470 0 0 {name=l195 lab=VDDA}
-C {lab_pin.sym} 1320 500 0 0 {name=l196 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MDUMDN
-L=0.3
-W=0.7
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 0 {name=l197 lab=DUMMY_DUMP}
-C {lab_pin.sym} 1280 600 0 0 {name=l198 lab=DISABLE_DUMP}
-C {lab_pin.sym} 1320 630 0 0 {name=l199 lab=VSS}
-C {lab_pin.sym} 1320 600 0 0 {name=l200 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MSNSDP
 L=0.5
 W=0.84
@@ -959,57 +726,6 @@ C {lab_pin.sym} 1620 530 0 0 {name=l209 lab=DUMP}
 C {lab_pin.sym} 1580 500 0 0 {name=l210 lab=GATE_DUMP}
 C {lab_pin.sym} 1620 470 0 0 {name=l211 lab=SEGMENT}
 C {lab_pin.sym} 1620 500 0 0 {name=l212 lab=SEGMENT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 500 0 0 {name=MDUMD
-L=0.35
-W=40
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 1920 530 0 0 {name=l213 lab=SEGMENT}
-C {lab_pin.sym} 1880 500 0 0 {name=l214 lab=DUMMY_DUMP}
-C {lab_pin.sym} 1920 470 0 0 {name=l215 lab=SEGMENT}
-C {lab_pin.sym} 1920 500 0 0 {name=l216 lab=SEGMENT}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=MPASSTN
-L=0.3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2320 170 0 0 {name=l217 lab=DELAYED_TEST}
-C {lab_pin.sym} 2280 200 0 0 {name=l218 lab=VDDA}
-C {lab_pin.sym} 2320 230 0 0 {name=l219 lab=ENABLE_TEST}
-C {lab_pin.sym} 2320 200 0 0 {name=l220 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 300 0 0 {name=MPASSTP
-L=0.3
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2320 330 0 0 {name=l221 lab=DELAYED_TEST}
-C {lab_pin.sym} 2280 300 0 0 {name=l222 lab=VSS}
-C {lab_pin.sym} 2320 270 0 0 {name=l223 lab=ENABLE_TEST}
-C {lab_pin.sym} 2320 300 0 0 {name=l224 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 200 0 0 {name=MDRVTP
 L=0.3
 W=3.5
@@ -1024,7 +740,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 2620 230 0 0 {name=l225 lab=GATE_TEST}
-C {lab_pin.sym} 2580 200 0 0 {name=l226 lab=DELAYED_TEST}
+C {lab_pin.sym} 2580 200 0 0 {name=l226 lab=ENABLE_TEST}
 C {lab_pin.sym} 2620 170 0 0 {name=l227 lab=VDDA}
 C {lab_pin.sym} 2620 200 0 0 {name=l228 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MDRVTN
@@ -1041,77 +757,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 2620 270 0 0 {name=l229 lab=GATE_TEST}
-C {lab_pin.sym} 2580 300 0 0 {name=l230 lab=DELAYED_TEST}
+C {lab_pin.sym} 2580 300 0 0 {name=l230 lab=ENABLE_TEST}
 C {lab_pin.sym} 2620 330 0 0 {name=l231 lab=VSS}
 C {lab_pin.sym} 2620 300 0 0 {name=l232 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 500 0 0 {name=MCPLTP
-L=0.3
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2320 530 0 0 {name=l233 lab=DISABLE_TEST}
-C {lab_pin.sym} 2280 500 0 0 {name=l234 lab=ENABLE_TEST}
-C {lab_pin.sym} 2320 470 0 0 {name=l235 lab=VDDA}
-C {lab_pin.sym} 2320 500 0 0 {name=l236 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 600 0 0 {name=MCPLTN
-L=0.3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2320 570 0 0 {name=l237 lab=DISABLE_TEST}
-C {lab_pin.sym} 2280 600 0 0 {name=l238 lab=ENABLE_TEST}
-C {lab_pin.sym} 2320 630 0 0 {name=l239 lab=VSS}
-C {lab_pin.sym} 2320 600 0 0 {name=l240 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 500 0 0 {name=MDUMTP
-L=0.3
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2620 530 0 0 {name=l241 lab=DUMMY_TEST}
-C {lab_pin.sym} 2580 500 0 0 {name=l242 lab=DISABLE_TEST}
-C {lab_pin.sym} 2620 470 0 0 {name=l243 lab=VDDA}
-C {lab_pin.sym} 2620 500 0 0 {name=l244 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 600 0 0 {name=MDUMTN
-L=0.3
-W=0.7
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2620 570 0 0 {name=l245 lab=DUMMY_TEST}
-C {lab_pin.sym} 2580 600 0 0 {name=l246 lab=DISABLE_TEST}
-C {lab_pin.sym} 2620 630 0 0 {name=l247 lab=VSS}
-C {lab_pin.sym} 2620 600 0 0 {name=l248 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 200 0 0 {name=MSNSTP
 L=0.5
 W=0.84
@@ -1148,8 +796,8 @@ C {lab_pin.sym} 2920 330 0 0 {name=l255 lab=VSS}
 C {lab_pin.sym} 2920 300 0 0 {name=l256 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 500 0 0 {name=MSWT
 L=0.35
-W=40
-nf=8
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1163,20 +811,3 @@ C {lab_pin.sym} 2920 530 0 0 {name=l257 lab=ITEST}
 C {lab_pin.sym} 2880 500 0 0 {name=l258 lab=GATE_TEST}
 C {lab_pin.sym} 2920 470 0 0 {name=l259 lab=SEGMENT}
 C {lab_pin.sym} 2920 500 0 0 {name=l260 lab=SEGMENT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 500 0 0 {name=MDUMT
-L=0.35
-W=40
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 3220 530 0 0 {name=l261 lab=SEGMENT}
-C {lab_pin.sym} 3180 500 0 0 {name=l262 lab=DUMMY_TEST}
-C {lab_pin.sym} 3220 470 0 0 {name=l263 lab=SEGMENT}
-C {lab_pin.sym} 3220 500 0 0 {name=l264 lab=SEGMENT}

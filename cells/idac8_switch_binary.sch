@@ -16,25 +16,17 @@ T {L 0.3 for leakage at ff_hot} 560 -610 0 0 0.2 0.2 {}
 T {L 0.3 for leakage at ff_hot} 1260 -610 0 0 0.2 0.2 {}
 T {DRIVERS AND SWITCHES} -300 0 0 0 0.3 0.3 {}
 T {OUT WAY} -300 80 0 0 0.3 0.3 {}
-T {pass gate matches the delay of the complement inverter} -240 190 0 0 0.2 0.2 {}
 T {balanced against the n side for matched edges} 60 190 0 0 0.2 0.2 {}
 T {about 0.5 ns into the switch gate} 60 290 0 0 0.2 0.2 {}
-T {rise set to cancel the switch gate kick} 60 490 0 0 0.2 0.2 {}
-T {fall set to cancel the switch gate kick} 60 590 0 0 0.2 0.2 {}
 T {weak, so CONFIRM rises late} 360 190 0 0 0.2 0.2 {}
 T {strong, trips only with the gate near VSS} 360 290 0 0 0.2 0.2 {}
 T {20/0.35 for 40 uA, same drop as the unary switch} 360 490 0 0 0.2 0.2 {}
-T {copy of the switch, gate driven in antiphase} 660 490 0 0 0.2 0.2 {}
 T {DUMP WAY} 1000 80 0 0 0.3 0.3 {}
-T {pass gate matches the delay of the complement inverter} 1060 190 0 0 0.2 0.2 {}
 T {balanced against the n side for matched edges} 1360 190 0 0 0.2 0.2 {}
 T {about 0.5 ns into the switch gate} 1360 290 0 0 0.2 0.2 {}
-T {rise set to cancel the switch gate kick} 1360 490 0 0 0.2 0.2 {}
-T {fall set to cancel the switch gate kick} 1360 590 0 0 0.2 0.2 {}
 T {weak, so CONFIRM rises late} 1660 190 0 0 0.2 0.2 {}
 T {strong, trips only with the gate near VSS} 1660 290 0 0 0.2 0.2 {}
 T {20/0.35 for 40 uA, same drop as the unary switch} 1660 490 0 0 0.2 0.2 {}
-T {copy of the switch, gate driven in antiphase} 1960 490 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -600 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=ON}
@@ -245,40 +237,6 @@ C {lab_pin.sym} 1520 -430 0 0 {name=l45 lab=SINK_DUMP}
 C {lab_pin.sym} 1480 -400 0 0 {name=l46 lab=ON_BUF}
 C {lab_pin.sym} 1520 -370 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1520 -400 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MPASSON
-L=0.3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} -280 170 0 0 {name=l49 lab=DELAYED_OUT}
-C {lab_pin.sym} -320 200 0 0 {name=l50 lab=VDDA}
-C {lab_pin.sym} -280 230 0 0 {name=l51 lab=ENABLE_OUT}
-C {lab_pin.sym} -280 200 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 300 0 0 {name=MPASSOP
-L=0.3
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} -280 330 0 0 {name=l53 lab=DELAYED_OUT}
-C {lab_pin.sym} -320 300 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} -280 270 0 0 {name=l55 lab=ENABLE_OUT}
-C {lab_pin.sym} -280 300 0 0 {name=l56 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MDRVOP
 L=0.3
 W=3.5
@@ -293,7 +251,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l57 lab=GATE_OUT}
-C {lab_pin.sym} -20 200 0 0 {name=l58 lab=DELAYED_OUT}
+C {lab_pin.sym} -20 200 0 0 {name=l58 lab=ENABLE_OUT}
 C {lab_pin.sym} 20 170 0 0 {name=l59 lab=VDDA}
 C {lab_pin.sym} 20 200 0 0 {name=l60 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MDRVON
@@ -310,77 +268,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l61 lab=GATE_OUT}
-C {lab_pin.sym} -20 300 0 0 {name=l62 lab=DELAYED_OUT}
+C {lab_pin.sym} -20 300 0 0 {name=l62 lab=ENABLE_OUT}
 C {lab_pin.sym} 20 330 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 500 0 0 {name=MCPLOP
-L=0.3
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} -280 530 0 0 {name=l65 lab=DISABLE_OUT}
-C {lab_pin.sym} -320 500 0 0 {name=l66 lab=ENABLE_OUT}
-C {lab_pin.sym} -280 470 0 0 {name=l67 lab=VDDA}
-C {lab_pin.sym} -280 500 0 0 {name=l68 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} -300 600 0 0 {name=MCPLON
-L=0.3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} -280 570 0 0 {name=l69 lab=DISABLE_OUT}
-C {lab_pin.sym} -320 600 0 0 {name=l70 lab=ENABLE_OUT}
-C {lab_pin.sym} -280 630 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} -280 600 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MDUMOP
-L=0.3
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 530 0 0 {name=l73 lab=DUMMY_OUT}
-C {lab_pin.sym} -20 500 0 0 {name=l74 lab=DISABLE_OUT}
-C {lab_pin.sym} 20 470 0 0 {name=l75 lab=VDDA}
-C {lab_pin.sym} 20 500 0 0 {name=l76 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MDUMON
-L=0.3
-W=0.7
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l77 lab=DUMMY_OUT}
-C {lab_pin.sym} -20 600 0 0 {name=l78 lab=DISABLE_OUT}
-C {lab_pin.sym} 20 630 0 0 {name=l79 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l80 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MSNSOP
 L=0.5
 W=0.84
@@ -432,57 +322,6 @@ C {lab_pin.sym} 320 530 0 0 {name=l89 lab=IOUT}
 C {lab_pin.sym} 280 500 0 0 {name=l90 lab=GATE_OUT}
 C {lab_pin.sym} 320 470 0 0 {name=l91 lab=SEGMENT}
 C {lab_pin.sym} 320 500 0 0 {name=l92 lab=SEGMENT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=MDUMO
-L=0.35
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 620 530 0 0 {name=l93 lab=SEGMENT}
-C {lab_pin.sym} 580 500 0 0 {name=l94 lab=DUMMY_OUT}
-C {lab_pin.sym} 620 470 0 0 {name=l95 lab=SEGMENT}
-C {lab_pin.sym} 620 500 0 0 {name=l96 lab=SEGMENT}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MPASSDN
-L=0.3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l97 lab=DELAYED_DUMP}
-C {lab_pin.sym} 980 200 0 0 {name=l98 lab=VDDA}
-C {lab_pin.sym} 1020 230 0 0 {name=l99 lab=ENABLE_DUMP}
-C {lab_pin.sym} 1020 200 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MPASSDP
-L=0.3
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1020 330 0 0 {name=l101 lab=DELAYED_DUMP}
-C {lab_pin.sym} 980 300 0 0 {name=l102 lab=VSS}
-C {lab_pin.sym} 1020 270 0 0 {name=l103 lab=ENABLE_DUMP}
-C {lab_pin.sym} 1020 300 0 0 {name=l104 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MDRVDP
 L=0.3
 W=3.5
@@ -497,7 +336,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l105 lab=GATE_DUMP}
-C {lab_pin.sym} 1280 200 0 0 {name=l106 lab=DELAYED_DUMP}
+C {lab_pin.sym} 1280 200 0 0 {name=l106 lab=ENABLE_DUMP}
 C {lab_pin.sym} 1320 170 0 0 {name=l107 lab=VDDA}
 C {lab_pin.sym} 1320 200 0 0 {name=l108 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MDRVDN
@@ -514,77 +353,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 0 {name=l109 lab=GATE_DUMP}
-C {lab_pin.sym} 1280 300 0 0 {name=l110 lab=DELAYED_DUMP}
+C {lab_pin.sym} 1280 300 0 0 {name=l110 lab=ENABLE_DUMP}
 C {lab_pin.sym} 1320 330 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 1320 300 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MCPLDP
-L=0.3
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1020 530 0 0 {name=l113 lab=DISABLE_DUMP}
-C {lab_pin.sym} 980 500 0 0 {name=l114 lab=ENABLE_DUMP}
-C {lab_pin.sym} 1020 470 0 0 {name=l115 lab=VDDA}
-C {lab_pin.sym} 1020 500 0 0 {name=l116 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MCPLDN
-L=0.3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 0 {name=l117 lab=DISABLE_DUMP}
-C {lab_pin.sym} 980 600 0 0 {name=l118 lab=ENABLE_DUMP}
-C {lab_pin.sym} 1020 630 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 1020 600 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MDUMDP
-L=0.3
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1320 530 0 0 {name=l121 lab=DUMMY_DUMP}
-C {lab_pin.sym} 1280 500 0 0 {name=l122 lab=DISABLE_DUMP}
-C {lab_pin.sym} 1320 470 0 0 {name=l123 lab=VDDA}
-C {lab_pin.sym} 1320 500 0 0 {name=l124 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MDUMDN
-L=0.3
-W=0.7
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 0 {name=l125 lab=DUMMY_DUMP}
-C {lab_pin.sym} 1280 600 0 0 {name=l126 lab=DISABLE_DUMP}
-C {lab_pin.sym} 1320 630 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 1320 600 0 0 {name=l128 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MSNSDP
 L=0.5
 W=0.84
@@ -636,20 +407,3 @@ C {lab_pin.sym} 1620 530 0 0 {name=l137 lab=DUMP}
 C {lab_pin.sym} 1580 500 0 0 {name=l138 lab=GATE_DUMP}
 C {lab_pin.sym} 1620 470 0 0 {name=l139 lab=SEGMENT}
 C {lab_pin.sym} 1620 500 0 0 {name=l140 lab=SEGMENT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 500 0 0 {name=MDUMD
-L=0.35
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 1920 530 0 0 {name=l141 lab=SEGMENT}
-C {lab_pin.sym} 1880 500 0 0 {name=l142 lab=DUMMY_DUMP}
-C {lab_pin.sym} 1920 470 0 0 {name=l143 lab=SEGMENT}
-C {lab_pin.sym} 1920 500 0 0 {name=l144 lab=SEGMENT}
