@@ -4,9 +4,9 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 CELLS := idac8_unit idac8_switch idac8_switch_binary idac8_bias idac8_holder
 CELL_NETLISTS := $(CELLS:%=build/spice/%.spice)
-GENERATED := build/logic/idac8_logic.spice build/netlist/idac8_array.spice build/benches/function_stimulus.spice
+GENERATED := build/logic/idac8_logic.spice build/netlist/idac8_array.spice build/benches/function_stimulus.spice build/benches/linearity_codes.spice
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists update test signoff clean
 
 all: netlists
 
@@ -36,11 +36,15 @@ build/benches/function_stimulus.spice: benches/function_stimulus.tcl benches/fun
 	@mkdir -p $(@D)
 	tclsh $< $@
 
+build/benches/linearity_codes.spice: benches/linearity_codes.tcl
+	@mkdir -p $(@D)
+	tclsh $< $@
+
 # Copy the generated files over their committed versions after a change to a generator
 update: $(GENERATED)
 	cp build/logic/idac8_logic.spice logic/
 	cp build/netlist/idac8_array.spice netlist/
-	cp build/benches/function_stimulus.spice benches/
+	cp build/benches/function_stimulus.spice build/benches/linearity_codes.spice benches/
 
 test:
 	tclsh tests/run.tcl

@@ -23,16 +23,10 @@ VTESTER TESTER 0 0.6
 CTEST ITEST 0 20p
 
 * CODE
-* Sweep one source through 0 to 255 and split it into bits ahead of the kit buffers.
-VCODE CODEVALUE 0 0
-BBIT0 BIT0 0 V={vddd} * (floor(v(CODEVALUE) + 0.5) - 2 * floor((v(CODEVALUE) + 0.5) / 2))
-BBIT1 BIT1 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 2) - 2 * floor((v(CODEVALUE) + 0.5) / 4))
-BBIT2 BIT2 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 4) - 2 * floor((v(CODEVALUE) + 0.5) / 8))
-BBIT3 BIT3 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 8) - 2 * floor((v(CODEVALUE) + 0.5) / 16))
-BBIT4 BIT4 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 16) - 2 * floor((v(CODEVALUE) + 0.5) / 32))
-BBIT5 BIT5 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 32) - 2 * floor((v(CODEVALUE) + 0.5) / 64))
-BBIT6 BIT6 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 64) - 2 * floor((v(CODEVALUE) + 0.5) / 128))
-BBIT7 BIT7 0 V={vddd} * (floor((v(CODEVALUE) + 0.5) / 128) - 2 * floor((v(CODEVALUE) + 0.5) / 256))
+* One sweep step turns exactly one segment, which keeps each operating point a short
+* step from the last.
+VSTEP STEP 0 0
+.include benches/linearity_codes.spice
 XBUF0 BIT0 0 0 BENCH BENCH CODE0 sky130_fd_sc_hd__buf_2
 XBUF1 BIT1 0 0 BENCH BENCH CODE1 sky130_fd_sc_hd__buf_2
 XBUF2 BIT2 0 0 BENCH BENCH CODE2 sky130_fd_sc_hd__buf_2
@@ -51,16 +45,17 @@ XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 
 .control
 set num_threads=1
-save vout#branch vdda xdut.xcore.xarray.xu0_0.source
+save vout#branch code vdda xdut.xcore.xarray.xu0_0.source
 + @m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]
-dc VCODE 0 255 1
+dc VSTEP 0 255 1
 let current = vout#branch
-wrdata linearity.dat current
+wrdata linearity.dat current code
 
 * HEADROOM AT FULL SCALE
-alter VCODE dc=255
+* code 255 sits at step 245 of the sweep order
+alter VSTEP dc=245
 op
 let vbp_compliance_mv = 1e3 * (@m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat])
 let vbc_compliance_mv = 1e3 * (@m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat])

@@ -22,6 +22,7 @@ for {set segment 0} {$segment < $unary_count} {incr segment} {
     puts $out "XU${segment}_$unit VDDA VBP VBC SEGMENT_U$segment idac8_unit"
   }
   puts $out "XSWU$segment VDDA VSS unary_on$segment unary_select$segment SEGMENT_U$segment IOUT DUMP ITEST idac8_switch"
+  puts $out "* segment wire, about 300 um of met2 along two rows to the switch row"
   puts $out "CSEGMENT_U$segment SEGMENT_U$segment VSS 15f"
 }
 
@@ -32,6 +33,7 @@ for {set segment 0} {$segment < $binary_count} {incr segment} {
     puts $out "XB${segment}_$unit VDDA VBP VBC SEGMENT_B$segment idac8_unit"
   }
   puts $out "XSWB$segment VDDA VSS binary_on$segment SEGMENT_B$segment IOUT DUMP idac8_switch_binary"
+  puts $out "* segment wire, about 200 um of met2 from the centre rows"
   puts $out "CSEGMENT_B$segment SEGMENT_B$segment VSS 10f"
 }
 

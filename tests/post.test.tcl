@@ -1,14 +1,17 @@
 # Post scripts on synthetic waveforms with known figures, written as ngspice's wrdata writes them
 
 # LINEARITY
-proc transfer {unit {bump 0}} {
-  set codes {}
+# Codes come in the sweep's own order, here reversed, with the code beside each current
+proc transfer {unit {bump 0} {count 256}} {
+  set steps {}
   set currents {}
-  for {set code 0} {$code < 256} {incr code} {
-    lappend codes $code
+  set codes {}
+  for {set code [expr {$count - 1}]} {$code >= 0} {incr code -1} {
+    lappend steps [llength $steps]
     lappend currents [expr {($code + ($code >= 128 ? $bump : 0)) * $unit}]
+    lappend codes $code
   }
-  return [wrdata $codes $currents]
+  return [wrdata $steps $currents $codes]
 }
 
 case post_linearity_ideal {
@@ -21,7 +24,9 @@ case post_linearity_major_carry {
   expr {[near [dict get $figures dnl_lsb] 0.4 0.01] && [near [dict get $figures full_scale_ua] [expr {255.4 * 4.9}] 1e-3]}
 }
 
-fails post_linearity_short {post linearity.tcl [dict create linearity.dat "0 0\n1 5e-6\n2 1e-5\n"]} "*expected 256 codes*"
+fails post_linearity_short {post linearity.tcl [dict create linearity.dat [transfer 5e-6 0 200]]} "*code 200 not read*"
+fails post_linearity_twice {post linearity.tcl [dict create linearity.dat "0 0 0 5\n1 1e-6 1 5\n"]} "*code 5 read twice*"
+fails post_linearity_between {post linearity.tcl [dict create linearity.dat "0 0 0 5.5\n"]} "*between codes*"
 fails post_linearity_missing {post linearity.tcl {}} "*no data file*"
 
 # RIPPLE

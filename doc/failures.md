@@ -2,16 +2,39 @@
 
 Each note gives what failed, its cause and the fix.
 
+## Unit cell
+
+- **Drain-side stack did not close.** With MP at 12/2.7 the kit gives a Vdsat of 0.20 to 0.22 V at 5 uA, not the 0.15 V the headroom table assumed, so at ss_hot with VDDA at 1.66 V and IOUT at 0.9 V the stack left about 60 mV in all. MP is now 20/1.6 (same 32 um2 of area, Vdsat 0.14 V) and MC 12/0.5 in two fingers (Vdsat 0.11 V), which leaves each about 60 mV beyond Vdsat there.
+
+## Bias
+
+- **Stacked reference units ran weak.** Two series MPs sharing a gate behaved 1.7 to 2.8 % weaker than one unit in the kit model, so every array unit carried 1.1 to 2.3 % more than IREF. The reference is now two exact unit copies in parallel, fed 10 uA by two copies of the reference sink, and the array lands within 0.3 % of 255 x IREF at every corner.
+- **Mirror binned by total width.** A W = 8, nf = 2 reference sink copied IREF 7.7 % high, because the kit picks its model bin from the total width. Each sink copy is now its own 4/2 and 4/1 instance, which also gives each its own mismatch draw.
+- **VBC too close to its sink.** A 60 kOhm level shift for the input cascode left VBC only 20 mV above its sink's compliance at ss_cold. The shift is now 53 kOhm, which also keeps the bottom devices 60 mV out of triode at ff_hot.
+- **Self-biased cascode shorted the pin.** Biasing the input cascode from IREF made IREF and VCN one net. A 2 kOhm poly resistor now separates them.
+- **VBP tracking.** The array's own ripple moves every MP source by the unit current times R, and that couples back onto VBP through about 29 pF of MP gate-source capacitance. Decoupling on VBP went up to 63 pF, the most that still lets VBP settle within 1 mV by 26 us at ss_cold.
+
+## Switches
+
+- **Switch drop.** A 20/0.35 switch dropped 45 to 56 mV in triode at 80 uA. The out and dump switches are 40/0.35, which drop 21 to 29 mV.
+- **Driver leakage.** Logic at L = 0.15 leaked 190 nA per cell at ff_hot. Every driver device is at L = 0.3 (0.15 to 0.6 nA per cell).
+- **Ripple through off gates.** An off switch holds its gate at VDDA, above its well (the segment node), so its accumulated gate capacitance couples supply ripple into the segment and on to IOUT. Antiphase dummy switches, first added to cancel gate kicks on the segment node, doubled that coupling, and full-scale ripple was 1.40 uA at tt. The dummies are gone and the test switch is 10/0.35, since it carries current only in test mode. Ripple is now 0.89 uA at tt. The segment node now takes larger kicks during a transition, which settling absorbs.
+
 ## Holder
 
 - **False operating point.** With nfet_01v8 2/2 mirror loads the mirror node sat near 0.7 V, the DUMP-side input device settled in triode, and DUMP sat at 0 V at ff_hot with IOUT at 0.3 V. The loads are now nfet_01v8_lvt 10/2, which keep the mirror node near 0.45 V.
 - **Low first-stage gain.** At L = 0.5 um the input pair's drain-induced barrier lowering held the first stage to a gain of about 12, so the offset was 23 to 32 mV. The pair is now 60/1.
 - **Boost device leakage.** An lvt boost PMOS leaked about 1 uA at ff_hot with 7 mV of VSG, which gave 27 mV of offset. The boost device is a standard pfet_01v8.
 - **Sink in triode.** An nfet_01v8 40/0.5 sink entered triode at IOUT 0.3 V and 1.28 mA, with 165 mV of offset at tt. The sink is an nfet_01v8_lvt 150/0.15.
-- **Tail headroom.** A tail in moderate inversion (16/2) kept only 28 mV at ss_cold with VDDA at 1.66 V and IOUT at 0.9 V. The tail and its diode are wider and run in weak inversion, which leaves 62 mV.
+- **Tail headroom.** A tail in moderate inversion (16/2) kept only 28 mV at ss_cold with VDDA at 1.66 V and IOUT at 0.9 V. The tail and its diode are wider and run in weak inversion.
 - **Boost oscillation.** With a 200/0.5 sink (about 0.7 pF of gate) the kick path relaxation-oscillated and pulled DUMP to 0.02 V. The smaller 0.15 um sink stopped it.
+- **Late kick.** The kick path fired only after DUMP had risen about 0.15 V, because its rest current was far below the pull-up's. A 2.6 pF capacitor on DUMP slows the rise, and a larger kick capacitor and kick and boost devices act sooner. DUMP still overshoots the cells' compliance on a 255 to 0 step at the slow corners (open, see the pending list).
+- **Sink gate collapse.** On a rising code the OTA pulled the sink gate to about 0 V, and DUMP later overshot to 1.075 V. A follower with a replica bias now holds a floor under the gate.
+- **Static current.** The tail's bias diode branch ran at 5 uA and the block drew 15.8 uA at ss_cold. The branch now runs at 2.5 uA at the same current density.
 
 ## Testbenches
 
+- **Branch currents rang.** Under trapezoidal integration the current of a 0 V source feeding the 5 pF driver model rang from step to step, and settling read as 2000 ns. The settling, supply and ripple testbenches integrate with Gear.
+- **Counter under Gear.** With Gear integration the counter's flip-flops counted twice on some strobe edges, so test mode selected the wrong segment. The function testbench keeps trapezoidal integration and reads its currents across the load resistors, where no ringing appears.
 - **Readings across an edge.** The function testbench first averaged each code over a window that ended on the next code's edge, so a synthetic ideal DAC read 3 LSB off at code 0. Each reading now stops 20 ns ahead of the next edge, and a test runs the post script on a synthetic ideal run.
 - **Test-mode readings.** The strobe readings first ran past the point where the next strobe's code is set, which read the segments of code 240 under code 112. Readings now end half a strobe period after their strobe.
