@@ -49,6 +49,13 @@ save vout#branch code vdda xdut.xcore.xarray.xu0_0.source
 + @m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]
+* STANDARD SWEEP MODE
+* Leave HSPICE compatibility before the sweep. In that mode ngspice solves every sweep point
+* from a cold start, and the holder loop then needs gmin stepping at nearly every point.
+* Reading a one-resistor deck applies the new mode, and setcirc returns to this circuit.
+set ngbehavior=a
+source benches/sweep_mode.spice
+setcirc 2
 dc VSTEP 0 255 1
 let current = vout#branch
 wrdata linearity.dat current code

@@ -36,6 +36,6 @@ Each note gives what failed, its cause and the fix.
 
 - **Branch currents rang.** Under trapezoidal integration the current of a 0 V source feeding the 5 pF driver model rang from step to step, and settling read as 2000 ns. The settling, supply and ripple testbenches integrate with Gear.
 - **Counter under Gear.** With Gear integration the counter's flip-flops counted twice on some strobe edges, so test mode selected the wrong segment. The function testbench keeps trapezoidal integration and reads its currents across the load resistors, where no ringing appears.
-- **Slow linearity sweep.** Sweeping the codes in binary order flips several switches at once on half the steps, and the switch drivers' make-before-break loops then needed gmin stepping at most points. A mismatch run took about 15 minutes. The sweep now visits the codes so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order), and the same run takes under 4 minutes with no gmin stepping.
+- **Slow linearity sweep.** A linearity run with mismatch took 13 to 25 minutes, because gmin stepping ran at about 150 of the 256 sweep points. The cause is the simulator mode, not the circuit. Under HSPICE compatibility ngspice solves every sweep point from a cold start, and a cold start of the holder loop fails plain Newton iteration. The testbench leaves that mode before its sweep, so each point starts from the last one, and a run now takes about 1 minute with the same currents to 1e-14 A. The sweep also visits the codes so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order).
 - **Readings across an edge.** The function testbench first averaged each code over a window that ended on the next code's edge, so a synthetic ideal DAC read 3 LSB off at code 0. Each reading now stops 20 ns ahead of the next edge, and a test runs the post script on a synthetic ideal run.
 - **Test-mode readings.** The strobe readings first ran past the point where the next strobe's code is set, which read the segments of code 240 under code 112. Readings now end half a strobe period after their strobe.
