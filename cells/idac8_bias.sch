@@ -9,7 +9,7 @@ E {}
 T {about 2 kOhm of series poly between the pin and the cascode gates} -360 -210 0 0 0.2 0.2 {}
 T {53 kOhm holds VCN 0.26 V above VBN, which keeps the bottom devices 60 mV out of triode at ff_hot} -360 -70 0 0 0.2 0.2 {}
 T {4/1, the same cascode as every sink} -360 90 0 0 0.2 0.2 {}
-T {4/2 sinks 5 uA at VBN} -360 230 0 0 0.2 0.2 {}
+T {16/8 sinks 5 uA at VBN, 128 um2, so mismatch moves the copy 0.6 % (one sigma)} -360 230 0 0 0.2 0.2 {}
 T {a copy of MN_IN_CAS for each reference unit, A here and B below} -60 90 0 0 0.2 0.2 {}
 T {two separate copies of MN_IN at its VDS sink 10 uA, so IREF is copied within 0.12 % and each draws its own mismatch} -60 230 0 0 0.2 0.2 {}
 T {unit resistor, so VBC follows the resistor corner} 240 -210 0 0 0.2 0.2 {}
@@ -61,8 +61,8 @@ C {lab_pin.sym} -440 100 0 0 {name=l8 lab=VCN}
 C {lab_pin.sym} -400 100 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} -400 130 0 0 {name=l10 lab=MIRROR_IN}
 C {sky130_fd_pr/nfet_01v8.sym} -420 240 0 0 {name=MN_IN
-L=2
-W=4
+L=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -95,8 +95,8 @@ C {lab_pin.sym} -140 100 0 0 {name=l16 lab=VCN}
 C {lab_pin.sym} -100 100 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} -100 130 0 0 {name=l18 lab=REFERENCE_TAIL_A}
 C {sky130_fd_pr/nfet_01v8.sym} -120 240 0 0 {name=MN_REF_A
-L=2
-W=4
+L=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -129,8 +129,8 @@ C {lab_pin.sym} -140 420 0 0 {name=l916 lab=VCN}
 C {lab_pin.sym} -100 420 0 0 {name=l917 lab=VSS}
 C {lab_pin.sym} -100 450 0 0 {name=l918 lab=REFERENCE_TAIL_B}
 C {sky130_fd_pr/nfet_01v8.sym} -120 560 0 0 {name=MN_REF_B
-L=2
-W=4
+L=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -188,8 +188,8 @@ C {lab_pin.sym} 160 100 0 0 {name=l31 lab=VCN}
 C {lab_pin.sym} 200 100 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 200 130 0 0 {name=l33 lab=CASCODE_TAIL}
 C {sky130_fd_pr/nfet_01v8.sym} 180 240 0 0 {name=MN_VBC
-L=2
-W=4
+L=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

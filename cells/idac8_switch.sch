@@ -21,7 +21,7 @@ T {L 0.3 for leakage at ff_hot} 1260 -610 0 0 0.2 0.2 {}
 T {L 0.3 for leakage at ff_hot} 1960 -610 0 0 0.2 0.2 {}
 T {DRIVERS AND SWITCHES} -300 0 0 0 0.3 0.3 {}
 T {OUT WAY} -300 80 0 0 0.3 0.3 {}
-T {balanced against the n side for matched edges} 60 190 0 0 0.2 0.2 {}
+T {weak, so the out switch lets go over a few ns and the holder can follow DUMP} 60 190 0 0 0.2 0.2 {}
 T {about 0.5 ns into the switch gate} 60 290 0 0 0.2 0.2 {}
 T {weak, so CONFIRM rises late} 360 190 0 0 0.2 0.2 {}
 T {strong, trips only with the gate near VSS} 360 290 0 0 0.2 0.2 {}
@@ -557,8 +557,8 @@ C {lab_pin.sym} 2180 -400 0 0 {name=l118 lab=SELECT_B}
 C {lab_pin.sym} 2220 -370 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 2220 -400 0 0 {name=l120 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MDRVOP
-L=0.3
-W=3.5
+L=2
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
