@@ -40,12 +40,12 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R6
      - On a 255 to 0 step at ss_hot, 1.28 mA lands on DUMP while a 5 uA OTA needs about 12 ns to lift the sink gate. DUMP peaks above the cells' compliance and the dumped cells kick VBP.
      - serious
-     - The holder's output stage is slew-boosted, so DUMP stays below VDDA less 0.7 V.
+     - The holder's output stage is slew-boosted, and the out switches let go over a few nanoseconds, so DUMP stays below VDDA less 0.7 V.
      - dump_compliance row; settling bench prints the 255 to 0 and 255 to 128 times
    * - R7
      - An uncascoded input mirror with its sink at VBP and its diode 0.3 V higher copies IREF 1 to 9 % wrong.
      - serious
-     - The mirror is cascoded on both sides and its bottom devices see equal VDS.
+     - The mirror is cascoded on both sides, its bottom devices see equal VDS, and they are 16/8 so mismatch moves the copy about 0.6 %.
      - full_scale row; mirror copy error printed by the linearity bench
    * - R8
      - A holder tail built as a unit replica falls into triode at IOUT 0.9 V and ss_cold, and its triode devices tie VBP to a quiet node.

@@ -41,7 +41,49 @@ IDAC8 is an 8-bit current-steering DAC on SKY130 that sets the reference current
 
 ## Results
 
-RESULTS
+Every figure below comes from one full sign-off run (`signoff run signoff/idac8.toml`) of commit 1a5e324, on the schematic netlists, with nothing extracted. Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and, where the row asks for it, over IOUT at 0.3 V and 0.9 V and ten fixed-seed mismatch samples.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| dnl | at most 0.5 LSB | 0.16 LSB | ss_cold, 0.9 V, sample 2 | met |
+| dnl_stretch | at most 0.25 LSB | 0.16 LSB | ss_cold, 0.9 V, sample 2 | met |
+| inl | at most 1 LSB | 0.078 LSB | ss_cold, 0.3 V | met |
+| full_scale | 1236.75 to 1313.25 uA | 1272.6 to 1279.9 uA | ss_cold 0.9 V, ff_hot 0.3 V | met |
+| supply_ripple | at most 1.25 uA | 1.10 uA | ss_hot, 0.9 V | met |
+| supply_current | at most 40 uA | 26.3 uA | tt | met |
+| settling | at most 500 ns | 10.9 ns | ss_hot | met |
+| stability | at least 45 deg | 59.7 deg | ff_hot, code 255, 0.3 V | met |
+| function_typical | at most 1 LSB | 0.059 LSB | tt | met |
+| function | at most 1 LSB | 0.071 LSB | ss_hot | met |
+| function_full_scale | at most 3 % | 0.25 % | ff_hot | met |
+| function_zero | at most 1 LSB | 1.3e-6 LSB | ff_hot | met |
+| test_read | at most 0.1 LSB | 0.047 LSB | ss_hot | met |
+| test_select | at most 1 LSB | 0.080 LSB | ss_hot | met |
+| dump_compliance | at least 0 V | 0.049 V | ss_hot | met |
+| vbp_tracking | at most 0.06 mV | 0.066 mV | ss_hot, 0.9 V | open |
+| cascode_margin | at least 50 mV | 59 mV | ss_hot, 0.9 V | met |
+| model_full_scale, model_midscale | | no model yet | | open |
+| logic_bench, logic_reset | | no logic bench yet | | open |
+| logic_setup_slack, logic_hold_slack, logic_violations | | no flow yet | | open |
+
+- Rows function_full_scale to cascode_margin are the project's own, set in signoff/idac8.toml from the plan and its review.
+- Every open row stands in signoff/pending with its reason.
+- The specification judges dnl and supply_ripple on the extracted array, which is not drawn yet, so those two figures are schematic figures too.
+
+The same run prints the figures that the plan's review asks for.
+
+| Finding | Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| R1 | VBP less its sink's compliance | 537 mV | 258 mV | 361 mV | 834 mV |
+| R1 | VBC less its sink's compliance | 398 mV | 144 mV | 210 mV | 669 mV |
+| R7 | IREF copy error of the input mirror | 0.005 % | -0.032 % | -0.011 % | 0.12 % |
+| R7 | full scale over the mismatch samples | 1256 to 1289 uA | 1252 to 1288 uA | 1256 to 1287 uA | 1261 to 1291 uA |
+| R6 | 255 to 0 settling time | 13.4 ns | 11.8 ns | 18.2 ns | 13.9 ns |
+| R6 | 255 to 128 settling time | 15.4 ns | 14.2 ns | 20.5 ns | 16.8 ns |
+| R6 | DUMP's peak below VDDA less 0.7 V | 110 mV | 50 mV | 49 mV | 218 mV |
+| R2, R3 | MC's VSD less Vdsat in the ripple trough, 0.9 V | 214 mV | 151 mV | 59 mV | 271 mV |
+| R4 | VBP's 1 MHz amplitude relative to VDDA, 0.9 V | 0.044 mV | 0.050 mV | 0.066 mV | 0.043 mV |
+| R5 | phase margin, code 255, 0.3 V | 65 deg | 73 deg | 63 deg | 60 deg |
 
 ## Commands
 

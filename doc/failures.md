@@ -14,6 +14,7 @@ Each note gives what failed, its cause and the fix.
 - **Self-biased cascode shorted the pin.** Biasing the input cascode from IREF made IREF and VCN one net. A 2 kOhm poly resistor now separates them.
 - **VBP tracking.** The array's own ripple moves every MP source by the unit current times R, and that couples back onto VBP through about 29 pF of MP gate-source capacitance. Decoupling on VBP went up to 63 pF, the most that still lets VBP settle within 1 mV by 26 us at ss_cold.
 - **Mirror mismatch.** With 4/2 bottom devices in the input mirror, the IREF copy spread 2.5 % (one sigma) over the ten tt mismatch samples, and full scale ranged from 1205 to 1321 uA. The bottom devices are now 16/8 at the same W/L. The copy spreads 0.6 % and full scale 1256 to 1289 uA over the same samples.
+- **VBP tracking at ss_hot.** With IOUT at 0.9 V, VBP's 1 MHz amplitude relative to VDDA reads 0.066 mV at ss_hot, over the plan's 0.06 mV. The output ripple there is 1.10 uA, inside the specification's 1.25 uA. Still open, on the pending list.
 
 ## Switches
 
