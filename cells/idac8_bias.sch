@@ -15,6 +15,8 @@ T {two separate copies of MN_IN at its VDS sink 10 uA, so IREF is copied within 
 T {unit resistor, so VBC follows the resistor corner} 240 -210 0 0 0.2 0.2 {}
 T {4/1.5 splits the stack so MP and MC both stay about 60 mV out of triode at 1.66 V} 240 -70 0 0 0.2 0.2 {}
 T {5 uA copy for the VBC generator} 240 230 0 0 0.2 0.2 {}
+T {4/1, the same cascode as every sink} 240 90 0 0 0.2 0.2 {}
+T {second unit copy, same sizes as A} 840 -450 0 0 0.2 0.2 {}
 T {unit resistor} 540 -450 0 0 0.2 0.2 {}
 T {unit MP, 20/1.6 in two fingers} 540 -310 0 0 0.2 0.2 {}
 T {unit MC, drain on VBP closes the diode across the cascode} 540 -170 0 0 0.2 0.2 {}

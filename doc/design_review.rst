@@ -45,7 +45,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R7
      - An uncascoded input mirror with its sink at VBP and its diode 0.3 V higher copies IREF 1 to 9 % wrong.
      - serious
-     - The mirror is cascoded on both sides, its bottom devices see equal VDS, and they are 16/8 so mismatch moves the copy about 0.6 %.
+     - The mirror is cascoded on both sides, its bottom devices see equal VDS, and they are 16/8, so mismatch moves the copy about 0.6 % (sign-off run of commit 1a5e324, schematic).
      - full_scale row; mirror copy error printed by the linearity bench
    * - R8
      - A holder tail built as a unit replica falls into triode at IOUT 0.9 V and ss_cold, and its triode devices tie VBP to a quiet node.

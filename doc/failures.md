@@ -13,8 +13,8 @@ Each note gives what failed, its cause and the fix.
 - **VBC too close to its sink.** A 60 kOhm level shift for the input cascode left VBC only 20 mV above its sink's compliance at ss_cold. The shift is now 53 kOhm, which also keeps the bottom devices 60 mV out of triode at ff_hot.
 - **Self-biased cascode shorted the pin.** Biasing the input cascode from IREF made IREF and VCN one net. A 2 kOhm poly resistor now separates them.
 - **VBP tracking.** The array's own ripple moves every MP source by the unit current times R, and that couples back onto VBP through about 29 pF of MP gate-source capacitance. Decoupling on VBP went up to 63 pF, the most that still lets VBP settle within 1 mV by 26 us at ss_cold.
-- **Mirror mismatch.** With 4/2 bottom devices in the input mirror, the IREF copy spread 2.5 % (one sigma) over the ten tt mismatch samples, and full scale ranged from 1205 to 1321 uA. The bottom devices are now 16/8 at the same W/L. The copy spreads 0.6 % and full scale 1256 to 1289 uA over the same samples.
-- **VBP tracking at ss_hot.** With IOUT at 0.9 V, VBP's 1 MHz amplitude relative to VDDA reads 0.066 mV at ss_hot, over the plan's 0.06 mV. The output ripple there is 1.10 uA, inside the specification's 1.25 uA. Still open, on the pending list.
+- **Mirror mismatch.** With 4/2 bottom devices in the input mirror, the IREF copy spread 2.5 % (one sigma) over the ten tt mismatch samples of a linearity run at commit 803bb5a, and full scale ranged from 1205 to 1321 uA. The bottom devices are now 16/8 at the same W/L. In the sign-off run of commit 1a5e324 the copy spreads 0.5 to 0.6 % at every corner, and full scale over the tt samples runs from 1256 to 1289 uA (schematic).
+- **VBP tracking at ss_hot.** With IOUT at 0.9 V, VBP's 1 MHz amplitude relative to VDDA reads 0.066 mV at ss_hot in the sign-off run of commit 1a5e324 (schematic), over the plan's 0.06 mV. The output ripple there is 1.10 uA, inside the specification's 1.25 uA. Still open, on the pending list.
 
 ## Switches
 
@@ -32,13 +32,13 @@ Each note gives what failed, its cause and the fix.
 - **Boost oscillation.** With a 200/0.5 sink (about 0.7 pF of gate) the kick path relaxation-oscillated and pulled DUMP to 0.02 V. The smaller 0.15 um sink stopped it.
 - **Late kick.** The kick path fired only after DUMP had risen about 0.15 V, because its rest current was far below the pull-up's. A 2.6 pF capacitor on DUMP slows the rise, and a larger kick capacitor and kick and boost devices act sooner.
 - **Sink gate collapse.** On a rising code the OTA pulled the sink gate to about 0 V, and DUMP later overshot to 1.075 V. A follower with a replica bias now holds a floor under the gate.
-- **DUMP overshoot at the slow corners.** On a 255 to 0 step the out switches let go in about 0.5 ns, 1.28 mA landed on DUMP at once, and DUMP peaked 50 to 90 mV above VDDA less 0.7 V at ss_cold and ss_hot. The out switch's turn-off pull-up is now a weak 0.42/2 device, so the current moves to DUMP over a few nanoseconds and the holder follows. DUMP now stays 46 mV below the limit at ss_hot, and the 255 to 0 step settles in 18 ns instead of 13 ns.
+- **DUMP overshoot at the slow corners.** On a 255 to 0 step the out switches let go in about 0.5 ns, 1.28 mA landed on DUMP at once, and DUMP peaked above VDDA less 0.7 V at ss_cold and ss_hot. The out switch's turn-off pull-up is now a weak 0.42/2 device, so the current moves to DUMP over a few nanoseconds and the holder follows. In the sign-off run of commit 1a5e324 (schematic) DUMP stays 49 mV below the limit at ss_hot and 50 mV at ss_cold, and the 255 to 0 step settles in 18 ns at ss_hot.
 - **Static current.** The tail's bias diode branch ran at 5 uA and the block drew 15.8 uA at ss_cold. The branch now runs at 2.5 uA at the same current density.
 
 ## Testbenches
 
 - **Branch currents rang.** Under trapezoidal integration the current of a 0 V source feeding the 5 pF driver model rang from step to step, and settling read as 2000 ns. The settling, supply and ripple testbenches integrate with Gear.
 - **Counter under Gear.** With Gear integration the counter's flip-flops counted twice on some strobe edges, so test mode selected the wrong segment. The function testbench keeps trapezoidal integration and reads its currents across the load resistors, where no ringing appears.
-- **Slow linearity sweep.** A linearity run with mismatch took 13 to 25 minutes, because gmin stepping ran at about 150 of the 256 sweep points. The cause is the simulator mode, not the circuit. Under HSPICE compatibility ngspice solves every sweep point from a cold start, and a cold start of the holder loop fails plain Newton iteration. The testbench leaves that mode before its sweep, so each point starts from the last one, and a run now takes about 2 minutes, with the same currents to within 1e-14 A. The sweep also visits the codes so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order).
+- **Slow linearity sweep.** In an interrupted sign-off run at commit 7d850c6, a linearity run with mismatch took 13 to 25 minutes, because gmin stepping ran at about 150 of the 256 sweep points. The cause is the simulator mode, not the circuit. Under HSPICE compatibility ngspice solves every sweep point from a cold start, and a cold start of the holder loop fails plain Newton iteration. The testbench leaves that mode before its sweep, so each point starts from the last one, and a tt run at commit 803bb5a took about 2 minutes, with the same currents to within 1e-14 A. At ss_cold and ss_hot some points still need gmin stepping, and a run takes about 8 minutes. The sweep also visits the codes so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order).
 - **Readings across an edge.** The function testbench first averaged each code over a window that ended on the next code's edge, so a synthetic ideal DAC read 3 LSB off at code 0. Each reading now stops 20 ns ahead of the next edge, and a test runs the post script on a synthetic ideal run.
 - **Test-mode readings.** The strobe readings first ran past the point where the next strobe's code is set, which read the segments of code 240 under code 112. Readings now end half a strobe period after their strobe.
