@@ -2,9 +2,9 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-CELLS := idac8_unit idac8_switch idac8_switch_binary idac8_bias idac8_holder
+CELLS := idac8_unit idac8_switch idac8_switch_binary idac8_driver idac8_driver_binary idac8_bias idac8_holder
 CELL_NETLISTS := $(CELLS:%=build/spice/%.spice)
-GENERATED := build/logic/idac8_logic.spice build/netlist/idac8_array.spice build/benches/function_stimulus.spice build/benches/linearity_codes.spice
+GENERATED := build/logic/idac8_logic.spice build/netlist/idac8_array.spice build/netlist/idac8_drivers.spice build/benches/function_stimulus.spice build/benches/linearity_codes.spice
 
 .PHONY: all netlists update test signoff clean
 
@@ -27,8 +27,12 @@ build/logic/idac8_logic.blif: logic/idac8_logic.sv logic/synth.tcl
 build/logic/idac8_logic.spice: build/logic/idac8_logic.blif logic/spice.tcl
 	tclsh logic/spice.tcl $< $(KIT_CELLS) $@
 
-# ARRAY AND STIMULUS
+# ARRAY, DRIVERS AND STIMULUS
 build/netlist/idac8_array.spice: netlist/array.tcl
+	@mkdir -p $(@D)
+	tclsh $< $@
+
+build/netlist/idac8_drivers.spice: netlist/drivers.tcl
 	@mkdir -p $(@D)
 	tclsh $< $@
 
@@ -43,7 +47,7 @@ build/benches/linearity_codes.spice: benches/linearity_codes.tcl
 # Copy the generated files over their committed versions after a change to a generator
 update: $(GENERATED)
 	cp build/logic/idac8_logic.spice logic/
-	cp build/netlist/idac8_array.spice netlist/
+	cp build/netlist/idac8_array.spice build/netlist/idac8_drivers.spice netlist/
 	cp build/benches/function_stimulus.spice build/benches/linearity_codes.spice benches/
 
 test:

@@ -2,6 +2,7 @@ IDAC8 whole circuit from power-up, code sequence and test mode through the logic
 
 .include netlist/idac8.spice
 .include netlist/idac8_array.spice
+.include netlist/idac8_drivers.spice
 .include logic/idac8_logic.spice
 .include benches/function_stimulus.spice
 

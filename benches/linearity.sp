@@ -4,6 +4,7 @@ IDAC8 linearity, every code as an operating point with IOUT held at vout
 
 .include netlist/idac8.spice
 .include netlist/idac8_array.spice
+.include netlist/idac8_drivers.spice
 .include logic/idac8_logic.spice
 
 * SUPPLIES

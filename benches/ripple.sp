@@ -4,6 +4,7 @@ IDAC8 output ripple at full scale for 50 mV at 1 MHz on VDDA
 
 .include netlist/idac8.spice
 .include netlist/idac8_array.spice
+.include netlist/idac8_drivers.spice
 .include logic/idac8_logic.spice
 
 * SUPPLIES

@@ -2,6 +2,7 @@ IDAC8 settling into the driver input model, code steps through the logic
 
 .include netlist/idac8.spice
 .include netlist/idac8_array.spice
+.include netlist/idac8_drivers.spice
 .include logic/idac8_logic.spice
 
 * SUPPLIES

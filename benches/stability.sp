@@ -2,6 +2,7 @@ IDAC8 holder loop gain at code 255 and code 0, IOUT at 0.3 V and 0.9 V
 
 .include netlist/idac8.spice
 .include netlist/idac8_array.spice
+.include netlist/idac8_drivers.spice
 .include logic/idac8_logic.spice
 
 * SUPPLIES

@@ -2,6 +2,7 @@ IDAC8 supply current beyond the array's, midscale then full scale
 
 .include netlist/idac8.spice
 .include netlist/idac8_array.spice
+.include netlist/idac8_drivers.spice
 .include logic/idac8_logic.spice
 
 * SUPPLIES

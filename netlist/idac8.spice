@@ -21,13 +21,26 @@ XLOGIC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 TEST_EN STROBE RST_N
 + UNARY_SELECT8 UNARY_SELECT9 UNARY_SELECT10 UNARY_SELECT11 UNARY_SELECT12 UNARY_SELECT13 UNARY_SELECT14
 + BINARY_ON0 BINARY_ON1 BINARY_ON2 BINARY_ON3 VDDD VSS idac8_logic
 
-* unit array and switches
-XARRAY VDDA VSS VBP VBC IOUT DUMP ITEST
+* gate drivers on VDDA
+XDRIVERS VDDA VSS
 + UNARY_ON0 UNARY_ON1 UNARY_ON2 UNARY_ON3 UNARY_ON4 UNARY_ON5 UNARY_ON6 UNARY_ON7
 + UNARY_ON8 UNARY_ON9 UNARY_ON10 UNARY_ON11 UNARY_ON12 UNARY_ON13 UNARY_ON14
 + UNARY_SELECT0 UNARY_SELECT1 UNARY_SELECT2 UNARY_SELECT3 UNARY_SELECT4 UNARY_SELECT5 UNARY_SELECT6 UNARY_SELECT7
 + UNARY_SELECT8 UNARY_SELECT9 UNARY_SELECT10 UNARY_SELECT11 UNARY_SELECT12 UNARY_SELECT13 UNARY_SELECT14
-+ BINARY_ON0 BINARY_ON1 BINARY_ON2 BINARY_ON3 idac8_array
++ BINARY_ON0 BINARY_ON1 BINARY_ON2 BINARY_ON3
++ GATE_OUT_U0 GATE_OUT_U1 GATE_OUT_U2 GATE_OUT_U3 GATE_OUT_U4 GATE_OUT_U5 GATE_OUT_U6 GATE_OUT_U7 GATE_OUT_U8 GATE_OUT_U9 GATE_OUT_U10 GATE_OUT_U11 GATE_OUT_U12 GATE_OUT_U13 GATE_OUT_U14
++ GATE_DUMP_U0 GATE_DUMP_U1 GATE_DUMP_U2 GATE_DUMP_U3 GATE_DUMP_U4 GATE_DUMP_U5 GATE_DUMP_U6 GATE_DUMP_U7 GATE_DUMP_U8 GATE_DUMP_U9 GATE_DUMP_U10 GATE_DUMP_U11 GATE_DUMP_U12 GATE_DUMP_U13 GATE_DUMP_U14
++ GATE_TEST_U0 GATE_TEST_U1 GATE_TEST_U2 GATE_TEST_U3 GATE_TEST_U4 GATE_TEST_U5 GATE_TEST_U6 GATE_TEST_U7 GATE_TEST_U8 GATE_TEST_U9 GATE_TEST_U10 GATE_TEST_U11 GATE_TEST_U12 GATE_TEST_U13 GATE_TEST_U14
++ GATE_OUT_B0 GATE_OUT_B1 GATE_OUT_B2 GATE_OUT_B3 GATE_DUMP_B0 GATE_DUMP_B1 GATE_DUMP_B2 GATE_DUMP_B3
++ idac8_drivers
+
+* unit array and switches
+XARRAY VDDA VSS VBP VBC IOUT DUMP ITEST
++ GATE_OUT_U0 GATE_OUT_U1 GATE_OUT_U2 GATE_OUT_U3 GATE_OUT_U4 GATE_OUT_U5 GATE_OUT_U6 GATE_OUT_U7 GATE_OUT_U8 GATE_OUT_U9 GATE_OUT_U10 GATE_OUT_U11 GATE_OUT_U12 GATE_OUT_U13 GATE_OUT_U14
++ GATE_DUMP_U0 GATE_DUMP_U1 GATE_DUMP_U2 GATE_DUMP_U3 GATE_DUMP_U4 GATE_DUMP_U5 GATE_DUMP_U6 GATE_DUMP_U7 GATE_DUMP_U8 GATE_DUMP_U9 GATE_DUMP_U10 GATE_DUMP_U11 GATE_DUMP_U12 GATE_DUMP_U13 GATE_DUMP_U14
++ GATE_TEST_U0 GATE_TEST_U1 GATE_TEST_U2 GATE_TEST_U3 GATE_TEST_U4 GATE_TEST_U5 GATE_TEST_U6 GATE_TEST_U7 GATE_TEST_U8 GATE_TEST_U9 GATE_TEST_U10 GATE_TEST_U11 GATE_TEST_U12 GATE_TEST_U13 GATE_TEST_U14
++ GATE_OUT_B0 GATE_OUT_B1 GATE_OUT_B2 GATE_OUT_B3 GATE_DUMP_B0 GATE_DUMP_B1 GATE_DUMP_B2 GATE_DUMP_B3
++ idac8_array
 
 * WIRE LOADS
 * Estimates for the routes between blocks, about 150 um each on met2 and met3.
@@ -35,4 +48,15 @@ CVBP_ROUTE VBP VDDA 15f
 CVBC_ROUTE VBC VDDA 15f
 CDUMP_ROUTE DUMP VSS 15f
 CIOUT_ROUTE IOUT VSS 30f
+
+* ARRAY ESTIMATES
+* Bias lines of about 2 mm over the n-well under a VDDA shield, and the output buses along
+* the switch row. Remove these once the extracted array is simulated.
+CVBP_SHIELD VBP VDDA 200f
+CVBP_EDGE VBP VSS 20f
+CVBC_SHIELD VBC VDDA 200f
+CVBC_EDGE VBC VSS 20f
+CIOUT IOUT VSS 40f
+CDUMP DUMP VSS 40f
+CITEST ITEST VSS 40f
 .ends idac8_core
