@@ -6,7 +6,7 @@ CELLS := idac8_unit idac8_switch idac8_switch_binary idac8_driver idac8_driver_b
 CELL_NETLISTS := $(CELLS:%=build/spice/%.spice)
 GENERATED := build/logic/idac8_logic.spice build/netlist/idac8_array.spice build/netlist/idac8_drivers.spice build/benches/function_stimulus.spice build/benches/linearity_codes.spice
 
-.PHONY: all netlists update test signoff clean
+.PHONY: all netlists layout update test signoff clean
 
 all: netlists
 
@@ -43,6 +43,21 @@ build/benches/function_stimulus.spice: benches/function_stimulus.tcl benches/fun
 build/benches/linearity_codes.spice: benches/linearity_codes.tcl
 	@mkdir -p $(@D)
 	tclsh $< $@
+
+# DRAWN ARRAY
+# Magic needs a writable HOME; the LVS schematic is the array with its leaf cells.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/idac8_array.gds build/layout/idac8_array.spice
+
+build/layout/idac8_array.gds: layout/idac8_array.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@
+
+build/layout/idac8_array.spice: build/netlist/idac8_array.spice build/spice/idac8_unit.spice build/spice/idac8_switch.spice build/spice/idac8_switch_binary.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 # Copy the generated files over their committed versions after a change to a generator
 update: $(GENERATED)
