@@ -6,7 +6,7 @@ CELLS := idac8_unit idac8_switch idac8_switch_binary idac8_driver idac8_driver_b
 CELL_NETLISTS := $(CELLS:%=build/spice/%.spice)
 GENERATED := build/logic/idac8_logic.spice build/netlist/idac8_array.spice build/netlist/idac8_drivers.spice build/benches/function_stimulus.spice build/benches/linearity_codes.spice
 
-.PHONY: all netlists layout update test signoff clean
+.PHONY: all netlists layout vdda-drop update test signoff clean
 
 all: netlists
 
@@ -54,6 +54,15 @@ build/layout/idac8_array.gds: layout/idac8_array.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@
+
+# The committed picture of the array, remade by hand after a layout change
+doc/idac8_array.png: build/layout/idac8_array.gds layout/snapshot.py
+	LAYOUT_GDS=$< LAYOUT_PNG=$@ klayout -zz -r layout/snapshot.py
+
+# VDDA drop from the drawn metal; signoff runs it as the bench vdda_drop
+vdda-drop: build/layout/idac8_array.gds
+	signoff extract signoff/idac8_array.toml idac8_array
+	tclsh benches/vdda_drop.tcl
 
 build/layout/idac8_array.spice: build/netlist/idac8_array.spice build/spice/idac8_unit.spice build/spice/idac8_switch.spice build/spice/idac8_switch_binary.spice
 	@mkdir -p $(@D)

@@ -155,6 +155,11 @@ proc unit_cell {name dummy} {
   rect m1 10.895 2.2 13.6 2.5
   rect m1 13.2 2.2 13.6 [expr {$dummy ? 11.75 : 20.8}]
 
+  # TRACK SHIELD
+  # Local interconnect on VSS under the segment tracks takes their capacitance off the well.
+  rect li 0 17.0 $unit_width 21.0
+  rect li 13.05 3.2 13.75 17.0
+
   # GATES
   rect m1 6.275 13.205 9.725 13.435
   rect m1 11.175 9.205 12.425 9.435
@@ -240,7 +245,7 @@ set array_top [expr {$origin_y + $rows * $unit_height}]
 set switch_top [expr {$origin_y + 19 * $unit_height}]
 set vbc_x [expr {$array_right + 9.0}]
 set vbp_x [expr {$array_right + 11.0}]
-set ring_left {54.0 58.0}
+set ring_left {55.0 58.4}
 set ring_right [list [expr {$array_right + 13.5}] [expr {$array_right + 17.5}]]
 
 # SEGMENT PLACEMENT
@@ -399,6 +404,11 @@ tap p $left [expr {$high - 0.6}] $right $high
 tap p $left $low [expr {$left + 0.6}] $high
 tap p [expr {$right - 0.6}] $low $right $high
 label_port VSS m1 $left $low [expr {$left + 0.6}] [expr {$low + 0.6}]
+
+for {set r 0} {$r < $rows} {incr r} {
+  set y [expr {$origin_y + $r * $unit_height}]
+  rect li $array_right [expr {$y + 17.0}] [expr {$right - 0.2}] [expr {$y + 21.0}]
+}
 
 # OUTPUT
 paint_cuts
