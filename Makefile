@@ -45,14 +45,15 @@ build/benches/linearity_codes.spice: benches/linearity_codes.tcl
 	tclsh $< $@
 
 # DRAWN ARRAY
-# Magic needs a writable HOME; the LVS schematic is the array with its leaf cells.
+# Magic runs with HOME in the build folder, which it needs writable. The LVS schematic is the
+# array with its leaf cells.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/idac8_array.gds build/layout/idac8_array.spice
 
 build/layout/idac8_array.gds: layout/idac8_array.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
+	HOME=$(abspath $(@D)) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 < /dev/null
 	@test -s $@
 
 # The committed picture of the array, remade by hand after a layout change

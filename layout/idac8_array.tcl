@@ -305,8 +305,9 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # SEGMENT WIRES
-# Every segment has a track on each of its two rows and a channel line the full height, and each
-# track runs the same length from its channel line, so all nineteen wires are equal.
+# Every segment has a track on each of its two rows and a channel line the full height, each
+# track runs the same length from its channel line, and every switch's stub runs across the
+# whole channel, so all nineteen wires are equal.
 set track_length [expr {$array_x + 16 * $unit_width + 13.9 - $channel_x}]
 set used {}
 foreach key [array names slot] {
@@ -352,7 +353,7 @@ foreach segment $segments {
     label_port gate_${role}_$suffix m2 0 [expr {$y + $gate_y - 0.2}] 0.4 [expr {$y + $gate_y + 0.2}]
   }
   set x [channel $segment]
-  rect m1 $switch_width [expr {$y + 5.2}] $x [expr {$y + 5.5}]
+  rect m1 $switch_width [expr {$y + 5.2}] [channel B3] [expr {$y + 5.5}]
   stack $x [expr {$y + 5.35}] via1 via2
   incr index
 }
