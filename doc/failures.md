@@ -42,3 +42,11 @@ Each note gives what failed, its cause and the fix.
 - **Slow linearity sweep.** In an interrupted sign-off run at commit 7d850c6, a linearity run with mismatch took 13 to 25 minutes, because gmin stepping ran at about 150 of the 256 sweep points. The cause is the simulator mode, not the circuit. Under HSPICE compatibility ngspice solves every sweep point from a cold start, and a cold start of the holder loop fails plain Newton iteration. The testbench leaves that mode before its sweep, so each point starts from the last one, and a tt run at commit 803bb5a took about 2 minutes, with the same currents to within 1e-14 A. At ss_cold and ss_hot some points still need gmin stepping, and a run takes about 8 minutes. The sweep also visits the codes so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order).
 - **Readings across an edge.** The function testbench first averaged each code over a window that ended on the next code's edge, so a synthetic ideal DAC read 3 LSB off at code 0. Each reading now stops 20 ns ahead of the next edge, and a test runs the post script on a synthetic ideal run.
 - **Test-mode readings.** The strobe readings first ran past the point where the next strobe's code is set, which read the segments of code 240 under code 112. Readings now end half a strobe period after their strobe.
+
+## Layout
+
+- **Stacked vias lost.** In Magic, metal painted over a via cut replaces the cut. The first draft painted pads after cuts, every stacked via disappeared, and the units' VDDA came out as a net of its own (`signoff extract` of the draft that became commit ac3aeae). The script now paints every cut after the cell's metal.
+- **N-tap beside the resistor.** A unit's n-tap 0.7 um from the resistor head broke the precision-resistor spacing to N+ (rpm.3), and the tap's own n-well enclosure was short at the cell edge (Magic full rules on the same draft). The resistor moved 0.1 um right and the tap 0.1 um in.
+- **Latch-up distance in the switch cell.** The test switch's p-diffusion stood more than 15 um from the slot's only n-tap (LU.3, same draft). Each switch slot now has an n-tap at both ends.
+- **Segment wires on the well.** In `signoff extract` of commit ac3aeae the segment nodes had 995 fF of wire capacitance to VDDA, mostly the met2 tracks' fringe to the n-well, which would carry about 0.3 uA of supply ripple into IOUT at full scale. A local-interconnect shield on VSS under every track band and output bar brings it to 618 fF (sign-off run of commit b2b3e49, extracted).
+- **Drop bench without the circuit.** The first drop bench read only the GDS, and signoff refused its figure because the command never read the extracted netlist it supplies (sign-off run after commit 8cd6370). The bench now checks that netlist's count of unit resistors against the network it solves.
