@@ -142,17 +142,16 @@ proc unit_cell {name dummy} {
   rect m1 5.995 2.2 6.225 3.0
   rect m1 9.775 2.2 10.005 3.0
 
-  # DRAIN: source device's middle finger to the cascode's
-  foreach x {8.0 11.8} {
+  # DRAIN: source device's middle finger to the cascode's outer fingers
+  foreach x {8.0 11.01 12.59} {
     rect m1 [expr {$x - 0.16}] 5.75 [expr {$x + 0.16}] 6.35
     square via1 $x 6.05 0.26
   }
-  rect m2 7.75 5.8 12.05 6.3
+  rect m2 7.75 5.8 12.75 6.3
 
-  # OUT: cascode's outer fingers to the bar that meets the segment tracks
-  rect m1 10.895 2.2 11.125 3.0
-  rect m1 12.475 2.2 12.705 3.0
-  rect m1 10.895 2.2 13.6 2.5
+  # OUT: cascode's middle finger, the smaller drain, to the bar that meets the segment tracks
+  rect m1 11.685 2.2 11.915 3.0
+  rect m1 11.685 2.2 13.6 2.5
   rect m1 13.2 2.2 13.6 [expr {$dummy ? 11.75 : 20.8}]
 
   # TRACK SHIELD
