@@ -155,9 +155,10 @@ proc unit_cell {name dummy} {
   rect m1 13.2 2.2 13.6 [expr {$dummy ? 11.75 : 20.8}]
 
   # TRACK SHIELD
-  # Local interconnect on VSS under the segment tracks takes their capacitance off the well.
+  # Local interconnect on VSS under the segment tracks and the top of the output bar takes
+  # their capacitance off the well. It stops short of the VBP line, which must follow VDDA.
   rect li 0 17.0 $unit_width 21.0
-  rect li 13.05 3.2 13.75 17.0
+  rect li 13.05 14.1 13.75 17.0
 
   # GATES
   rect m1 6.275 13.205 9.725 13.435
@@ -358,7 +359,9 @@ foreach segment $segments {
 }
 
 # BIAS TRUNKS
-# VBC drops to metal 2 so that VBP's lines on metal 3 can cross it; both sit under the VDDA ring.
+# VBC drops to metal 2 so that VBP's lines on metal 3 can cross it. The array's n-well reaches
+# out under both trunks and the ring, so their capacitance goes to VDDA, not the substrate.
+rect nwell $array_right $origin_y [lindex $ring_right 1] $array_top
 rect m2 [expr {$vbc_x - 0.5}] $origin_y [expr {$vbc_x + 0.5}] $array_top
 rect m3 [expr {$vbp_x - 0.5}] $origin_y [expr {$vbp_x + 0.5}] $array_top
 for {set r 0} {$r < $rows} {incr r} {
