@@ -48,5 +48,6 @@ Each note gives what failed, its cause and the fix.
 - **Stacked vias lost.** In Magic, metal painted over a via cut replaces the cut. The first draft painted pads after cuts, every stacked via disappeared, and the units' VDDA came out as a net of its own (`signoff extract` of the draft that became commit ac3aeae). The script now paints every cut after the cell's metal.
 - **N-tap beside the resistor.** A unit's n-tap 0.7 um from the resistor head broke the precision-resistor spacing to N+ (rpm.3), and the tap's own n-well enclosure was short at the cell edge (Magic full rules on the same draft). The resistor moved 0.1 um right and the tap 0.1 um in.
 - **Latch-up distance in the switch cell.** The test switch's p-diffusion stood more than 15 um from the slot's only n-tap (LU.3, same draft). Each switch slot now has an n-tap at both ends.
-- **Segment wires on the well.** In `signoff extract` of commit ac3aeae the segment nodes had 995 fF of wire capacitance to VDDA, mostly the met2 tracks' fringe to the n-well, which would carry about 0.3 uA of supply ripple into IOUT at full scale. A local-interconnect shield on VSS under every track band and output bar brings it to 618 fF (sign-off run of commit b2b3e49, extracted).
+- **Segment wires on the well.** In `signoff extract` of commit ac3aeae the segment nodes had 995 fF of wire capacitance to VDDA, mostly the met2 tracks' fringe to the n-well, which would carry about 0.3 uA of supply ripple into IOUT at full scale. A local-interconnect shield on VSS under every track band and the top of each output bar, and the output moved to the cascode's middle finger, bring it to 582 fF (sign-off run of commit 9843003, extracted).
+- **VBP on the substrate.** With the bias trunks over bare substrate and the shield running under the VBP lines, VBP had 199 fF to VSS in `signoff extract` of commit e4da7a3. The array's n-well now reaches under the trunks and the shield stops short of the VBP line, which leaves 163 fF, the MP gates' own edge fringe (sign-off run of commit 9843003, extracted).
 - **Drop bench without the circuit.** The first drop bench read only the GDS, and signoff refused its figure because the command never read the extracted netlist it supplies (sign-off run after commit 8cd6370). The bench now checks that netlist's count of unit resistors against the network it solves.

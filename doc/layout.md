@@ -20,13 +20,13 @@ The switch row stands along the left edge, so the segment wires run along the ro
 ## Unit cell
 
 - The resistor is the kit's res_high_po_0p35 generator snaked in four legs (`l 15.7 nx 4 snake 1`), one continuous poly body that Magic extracts as a single device of l = 59.03 um against the schematic's 59 um. Both heads sit at the bottom, and the whole body lies over the n-well, which is its VDDA body terminal.
-- MP (two 10/1.6 fingers) and MC (two 6/0.5 fingers) come from the pfet_01v8_lvt generator with their gates contacted at the top only, which leaves the bottom free for the source and output bars.
+- MP (two 10/1.6 fingers) and MC (two 6/0.5 fingers) come from the pfet_01v8_lvt generator with their gates contacted at the top only, which leaves the bottom free for the source and output bars. Each drain is the middle finger, the smaller diffusion that the schematic's AD and PD assume, so the output node carries one finger's junction, not two.
 - Every unit has its own n-tap, tied to VDDA with the resistor top.
 - A dummy holds the same devices with every terminal on VDDA, so it carries no current. LVS drops it as a shorted device, and it stays in the extracted netlist.
 
 | Layer | Use in a row |
 |---|---|
-| li | VSS shield under the track band and under each output bar |
+| li | VSS shield under the track band and the top of each output bar |
 | met1 | device wiring, the output bar that rises to the track band |
 | met2 | segment tracks, five positions at 0.8 um pitch above the devices |
 | met3 | VBP and VBC lines along the row |
@@ -53,7 +53,7 @@ The binary units stand in point-mirrored pairs, (row 7, column 8 + m) with (row 
 ## Wiring
 
 - Each unit's output bar meets its segment's track through a via. Every segment has a track on each of its two rows, 269.1 um long from its channel line, a channel line the full 402.8 um height, and a stub from its switch across the whole channel, so all nineteen segment wires have the same length.
-- VBP and VBC run on met3 along every row, directly under the row's met4 VDDA strap, and are fed from trunks at the right edge. VBC's trunk is on met2, so VBP's lines cross it. Both trunks lie under the right side of the VDDA ring.
+- VBP and VBC run on met3 along every row, directly under the row's met4 VDDA strap, and are fed from trunks at the right edge. VBC's trunk is on met2, so VBP's lines cross it. Both trunks lie under the right side of the VDDA ring, over the array's n-well, which reaches out under them.
 - VDDA is a mesh of the met4 row straps and the met5 column straps. Every met4 strap ends on both sides of the ring through via4, and every met5 strap ends on the ring's top and bottom bars. The VDDA pin is on the right side of the ring at mid-height.
 
 ## Ports
@@ -69,7 +69,7 @@ The binary units stand in point-mirrored pairs, (row 7, column 8 + m) with (row 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/idac8_array.toml` of commit b2b3e49, on the extracted array (capacitance only), which ended in SIGNOFF PASS.
+Every figure below comes from `signoff run signoff/idac8_array.toml` of commit 9843003, on the extracted array (capacitance only), which ended in SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
@@ -90,20 +90,22 @@ The array bench solves the operating point at reltol 1e-5. At ss_cold a run at 1
 
 The drop is read from the drawn metal. `benches/vdda_drop.tcl` reads the GDS into Magic, flattens it and runs Magic's resistance extraction, keeps every resistor between two pieces of the VDDA net (met1 to met5, vias and the n-well), and takes as a unit's resistor top the VDDA end of each resistor whose other end is off VDDA (255 of them, checked against the extracted netlist that signoff supplies). The top level is not drawn yet, so the pad is taken 100 um from the array's VDDA pin on a 20 um met5 strap (0.145 Ohm), and the reference cell in the bias block taps the pad itself, so the whole feed drop counts against the units. ngspice solves the network with every unit drawing 5 uA at its resistor top.
 
-In the run of commit b2b3e49 the worst drop from the pad to a resistor top is 0.661 mV, of which the feed takes 0.185 mV. The tops spread by 0.094 mV among themselves, so nearly all of the mesh's part is common to every unit. The row is `vdda_drop` in `signoff/idac8_array.toml`, a command bench that runs once, at tt.
+In the run of commit 9843003 the worst drop from the pad to a resistor top is 0.661 mV, of which the feed takes 0.185 mV. The tops spread by 0.094 mV among themselves, so nearly all of the mesh's part is common to every unit. The row is `vdda_drop` in `signoff/idac8_array.toml`, a command bench that runs once, at tt.
 
 ## Coupling of the segment wires
 
-The extracted netlist of commit b2b3e49 gives these wire capacitances to the nineteen segment nodes (the devices' own junction and overlap capacitances come on top, in the models).
+The extracted netlist of commit 9843003 gives these wire capacitances to the nineteen segment nodes (the devices' own junction and overlap capacitances come on top, in the models).
 
 | Between the segment nodes and | In all | One unary segment |
 |---|---|---|
-| VDDA | 618 fF | 37 fF |
+| VDDA | 582 fF | 34 fF |
 | VBC | 150 fF | about 8 fF |
 | VBP | 38 fF | about 2 fF |
-| VSS | 1830 fF | about 96 fF |
+| VSS | 1548 fF | about 81 fF |
 
-Most of the VDDA part was the met2 tracks' fringe to the n-well below them, 995 fF in all before the li shields went in. At full scale, 618 fF carries about 0.19 uA of 1 MHz, 50 mV ripple into IOUT, in quadrature with VDDA. This adds to the capacitive share of the supply_ripple row, which the whole-circuit benches will show once they simulate this array.
+Most of the VDDA part was the met2 tracks' fringe to the n-well below them, 995 fF in all before the li shields went in. At full scale, 582 fF carries about 0.18 uA of 1 MHz, 50 mV ripple into IOUT, in quadrature with VDDA. This adds to the capacitive share of the supply_ripple row, which the whole-circuit benches will show once they simulate this array.
+
+The same netlist gives VBP 1045 fF to VDDA and 163 fF to VSS. Nearly all of the VSS part is the fringe along the edges of the 255 MP gates (0.64 fF each), which Magic assigns to the substrate even inside the n-well. It works against VBP's tracking of VDDA in the same way as the 20 fF to VSS in the top level's estimates, but eight times larger.
 
 ## Departures from the plan
 
