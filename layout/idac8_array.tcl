@@ -2,7 +2,7 @@ units microns
 drc off
 snap internal
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out_dir build/layout
 
 # PITCHES
 set unit_width 14.2
@@ -44,7 +44,6 @@ proc square {layer x y size} {
 
 # Contacts with their metal pads, centred on x y
 set pads {
-  mcon {li 0.33 m1 0.35 mcon 0.17}
   via1 {m1 0.5 m2 0.5 via1 0.26}
   via2 {m2 0.5 m3 0.5 via2 0.28}
   via3 {m3 0.6 m4 0.6 via3 0.32}
@@ -182,8 +181,8 @@ proc unit_cell {name dummy} {
 }
 
 # SWITCH CELLS
-# Sources, and the well, on SEGMENT along the bottom; each drain on its own metal 2 bar that
-# runs right to its bus; each gate on its own metal 2 line to the left edge.
+# The sources and the well join on SEGMENT along the bottom. Each drain has its own metal 2 bar
+# running right to its bus, and each gate its own metal 2 line to the left edge.
 proc switch_cell {name binary} {
   global switch_width switch_def switch_binary_def switch_test_def
   load $name -force
@@ -199,7 +198,6 @@ proc switch_cell {name binary} {
   }
   set drain_y {out 7.0 dump 8.5 test 10.0}
   set gate_y {out 11.5 dump 13.0 test 14.5}
-  set right 0
   foreach {role def x fingers} $devices {
     place $def $x 8.5
     for {set strip 0} {$strip <= $fingers} {incr strip} {
@@ -222,7 +220,6 @@ proc switch_cell {name binary} {
     set gy [dict get $gate_y $role]
     rect m2 [expr {$x - 0.25}] 11.25 [expr {$x + 0.25}] [expr {$gy + 0.2}]
     rect m2 0 [expr {$gy - 0.2}] [expr {$x + 0.25}] [expr {$gy + 0.2}]
-    set right [expr {$x + $half + 0.3}]
   }
   rect m1 1.955 5.2 $switch_width 5.5
   paint_cuts
@@ -250,8 +247,8 @@ set ring_right [list [expr {$array_right + 13.5}] [expr {$array_right + 17.5}]]
 
 # SEGMENT PLACEMENT
 # Active rows and columns count 0 to 15 inside the dummy ring. Unary segments come in pairs on
-# the rows a and 15 - a, the even one on the left half of row a and the right half of 15 - a, the
-# odd one the other way round; the thermometer order alternates inner and outer row pairs.
+# the rows a and 15 - a. The even one takes the left half of row a and the right half of 15 - a,
+# and the odd one the other halves. The thermometer order alternates inner and outer row pairs.
 # The binary segments take the right half of row 7 and the left half of row 8, point-mirrored.
 set pair_rows {6 0 5 1 4 2 3}
 set segments {}
@@ -408,6 +405,7 @@ tap p $left $low [expr {$left + 0.6}] $high
 tap p [expr {$right - 0.6}] $low $right $high
 label_port VSS m1 $left $low [expr {$left + 0.6}] [expr {$low + 0.6}]
 
+# TRACK SHIELDS TO THE RING
 for {set r 0} {$r < $rows} {incr r} {
   set y [expr {$origin_y + $r * $unit_height}]
   rect li $array_right [expr {$y + 17.0}] [expr {$right - 0.2}] [expr {$y + 21.0}]
@@ -418,4 +416,4 @@ paint_cuts
 file mkdir $out_dir
 select top cell
 gds write $out_dir/idac8_array.gds
-if {![info exists keep_open]} {quit -noprompt}
+quit -noprompt
