@@ -69,7 +69,7 @@ The binary units stand in point-mirrored pairs, (row 7, column 8 + m) with (row 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/idac8_array.toml` of commit 9843003, on the extracted array (capacitance only), which ended in SIGNOFF PASS.
+Every figure below comes from `signoff run signoff/idac8_array.toml` of commit 143c05b, on the extracted array (capacitance only), which ended in SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
@@ -90,11 +90,11 @@ The array bench solves the operating point at reltol 1e-5. At ss_cold a run at 1
 
 The drop is read from the drawn metal. `benches/vdda_drop.tcl` reads the GDS into Magic, flattens it and runs Magic's resistance extraction, keeps every resistor between two pieces of the VDDA net (met1 to met5, vias and the n-well), and takes as a unit's resistor top the VDDA end of each resistor whose other end is off VDDA (255 of them, checked against the extracted netlist that signoff supplies). The top level is not drawn yet, so the pad is taken 100 um from the array's VDDA pin on a 20 um met5 strap (0.145 Ohm), and the reference cell in the bias block taps the pad itself, so the whole feed drop counts against the units. ngspice solves the network with every unit drawing 5 uA at its resistor top.
 
-In the run of commit 9843003 the worst drop from the pad to a resistor top is 0.661 mV, of which the feed takes 0.185 mV. The tops spread by 0.094 mV among themselves, so nearly all of the mesh's part is common to every unit. The row is `vdda_drop` in `signoff/idac8_array.toml`, a command bench that runs once, at tt.
+In the run of commit 143c05b the worst drop from the pad to a resistor top is 0.661 mV, of which the feed takes 0.185 mV. The tops spread by 0.094 mV among themselves, so nearly all of the mesh's part is common to every unit. The row is `vdda_drop` in `signoff/idac8_array.toml`, a command bench that runs once, at tt.
 
 ## Coupling of the segment wires
 
-The extracted netlist of commit 9843003 gives these wire capacitances to the nineteen segment nodes (the devices' own junction and overlap capacitances come on top, in the models).
+The extracted netlist of commit 143c05b gives these wire capacitances to the nineteen segment nodes (the devices' own junction and overlap capacitances come on top, in the models).
 
 | Between the segment nodes and | In all | One unary segment |
 |---|---|---|
