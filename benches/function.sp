@@ -44,16 +44,16 @@ XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 
 .control
 set num_threads=1
-save iout itest
+save iout itest vdda xdut.xcore.vgate
 
 * End of the schedule in benches/function_schedule.tcl
-tran 2n 71.5u 0 20n uic
+tran 2n 79.5u 0 20n uic
 
 * Read currents across the load resistors, because trapezoidal steps ring on the
 * branch current of a source that feeds a capacitor.
 let output = (v(iout) - 0.6) / 200
 let test = (v(itest) - 0.6) / 1k
-wrdata function.dat output test
+wrdata function.dat output test vdda xdut.xcore.vgate
 .endc
 
 .end

@@ -1,10 +1,14 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] function_schedule.tcl]
 
-set data [measure::read_table [file join $env(SIGNOFF_DIR) function.dat] {time output test}]
+set data [measure::read_table [file join $env(SIGNOFF_DIR) function.dat] {time output test vdda vgate}]
 set times [dict get $data time]
 set output [dict get $data output]
 set test [dict get $data test]
+set rail_deficit {}
+foreach supply [dict get $data vdda] rail [dict get $data vgate] {
+  lappend rail_deficit [expr {$supply - $rail}]
+}
 
 # Average over the end of a hold, stopping short of the next edge
 proc reading {values end_us} {
@@ -58,8 +62,27 @@ foreach code $schedule::test_codes {
   set test_error [expr {max($test_error, abs($tested - $step) / $lsb)}]
 }
 
+# GATE RAIL
+# Each full-scale step draws the switch gates' charge from VGATE. The dip is the rail's lowest
+# point during the hold after a step and the recovery what is left at its end, both against
+# the rail just ahead of the first code.
+set rest [reading $rail_deficit $schedule::first_us]
+set steps [schedule::full_scale_steps]
+if {[llength $steps] == 0} {error "the sequence has no full-scale step"}
+set dip 0.0
+set recovery 0.0
+foreach {start code} $steps {
+  set end [expr {$start + $schedule::hold_us}]
+  set lowest [measure::peak $times $rail_deficit [expr {$start * 1e-6}] [expr {$end * 1e-6}]]
+  set dip [expr {max($dip, $lowest - $rest)}]
+  set recovery [expr {max($recovery, [reading $rail_deficit $end] - $rest)}]
+}
+
 measure::print code_error_lsb $code_error
 measure::print full_scale_error_pct [expr {abs($full / 1.275e-3 - 1) * 100}]
 measure::print zero_error_lsb [expr {abs($zero) / 5e-6}]
 measure::print test_error_lsb $test_error
 measure::print test_select_error_lsb $select_error
+measure::print vgate_rest_mv [expr {1e3 * $rest}]
+measure::print vgate_dip_mv [expr {1e3 * $dip}]
+measure::print vgate_recovery_mv [expr {1e3 * $recovery}]

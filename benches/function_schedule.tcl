@@ -10,8 +10,9 @@ namespace eval schedule {
   variable guard_us 0.02     ;# and stops this far ahead of the next edge
 
   # Rising and falling steps, the major carries among them. The endpoints come last, so the
-  # line they set is read after VBP has settled from power-up.
-  variable codes {128 127 64 191 16 15 112 240 1 254 0 255}
+  # line they set is read after VBP has settled from power-up. The full-scale steps alternate
+  # so that the gate rail is pumped as hard as any code sequence can pump it.
+  variable codes {128 127 64 191 16 15 112 240 1 254 0 255 0 255 0 255}
 
   # Test mode: strobes 1 to 7 at code 112, where those segments are on and 8 to 15 are off,
   # so a select bus in the wrong order moves IOUT by the wrong amount; strobes 8 to 15 at 240.
@@ -29,6 +30,20 @@ proc schedule::code_starts {} {
     lappend starts [expr {$first_us + $i * $hold_us}]
   }
   return $starts
+}
+
+# Holds that start with a step between codes 0 and 255, as {start code} pairs
+proc schedule::full_scale_steps {} {
+  variable codes
+  set steps {}
+  set previous 0
+  foreach start [code_starts] code $codes {
+    if {($previous == 0 && $code == 255) || ($previous == 255 && $code == 0)} {
+      lappend steps $start $code
+    }
+    set previous $code
+  }
+  return $steps
 }
 
 # Test mode timing: enable, one strobe per segment, then disable and one last hold

@@ -58,17 +58,18 @@ proc measure::linearity {currents} {
   return [dict create inl $inl dnl $dnl lsb $lsb]
 }
 
-# TONE AMPLITUDE
-# Amplitude of one frequency over the last whole periods of a waveform, by a trapezoidal
-# Fourier integral over non-uniform time steps.
-proc measure::tone {times values frequency periods} {
+# TONE
+# Phasor of one frequency over the last whole periods of a waveform, by a trapezoidal
+# Fourier integral over non-uniform time steps. Returns the amplitudes of its sine and
+# cosine parts, so a sine source's own phasor is {amplitude 0}.
+proc measure::phasor {times values frequency periods} {
   set end [lindex $times end]
   set start [expr {$end - $periods / double($frequency)}]
   if {$start < [lindex $times 0]} {error "waveform shorter than $periods periods"}
 
   set omega [expr {2 * acos(-1) * $frequency}]
-  set in_phase 0.0
-  set quadrature 0.0
+  set cosine 0.0
+  set sine 0.0
   set previous_time ""
   foreach time $times value $values {
     if {$time < $start} {
@@ -78,21 +79,39 @@ proc measure::tone {times values frequency periods} {
     }
     if {$previous_time ne "" && $previous_time >= $start - 1e-18} {
       set step [expr {$time - $previous_time}]
-      set in_phase [expr {$in_phase + 0.5 * $step * ($value * cos($omega * $time) + $previous_value * cos($omega * $previous_time))}]
-      set quadrature [expr {$quadrature + 0.5 * $step * ($value * sin($omega * $time) + $previous_value * sin($omega * $previous_time))}]
+      set cosine [expr {$cosine + 0.5 * $step * ($value * cos($omega * $time) + $previous_value * cos($omega * $previous_time))}]
+      set sine [expr {$sine + 0.5 * $step * ($value * sin($omega * $time) + $previous_value * sin($omega * $previous_time))}]
     } elseif {$previous_time ne ""} {
       # Interpolate the sample at the window's start
       set fraction [expr {($start - $previous_time) / ($time - $previous_time)}]
       set start_value [expr {$previous_value + $fraction * ($value - $previous_value)}]
       set step [expr {$time - $start}]
-      set in_phase [expr {$in_phase + 0.5 * $step * ($value * cos($omega * $time) + $start_value * cos($omega * $start))}]
-      set quadrature [expr {$quadrature + 0.5 * $step * ($value * sin($omega * $time) + $start_value * sin($omega * $start))}]
+      set cosine [expr {$cosine + 0.5 * $step * ($value * cos($omega * $time) + $start_value * cos($omega * $start))}]
+      set sine [expr {$sine + 0.5 * $step * ($value * sin($omega * $time) + $start_value * sin($omega * $start))}]
     }
     set previous_time $time
     set previous_value $value
   }
   set span [expr {$end - $start}]
-  return [expr {2.0 / $span * hypot($in_phase, $quadrature)}]
+  return [list [expr {2.0 / $span * $sine}] [expr {2.0 / $span * $cosine}]]
+}
+
+proc measure::tone {times values frequency periods} {
+  lassign [measure::phasor $times $values $frequency $periods] sine cosine
+  return [expr {hypot($sine, $cosine)}]
+}
+
+# Phase of a phasor against a reference phasor, in degrees from -180 to 180, positive leading
+proc measure::phase {phasor reference} {
+  lassign $phasor sine cosine
+  lassign $reference reference_sine reference_cosine
+  if {hypot($reference_sine, $reference_cosine) == 0} {error "reference phasor is zero"}
+  if {hypot($sine, $cosine) == 0} {error "phasor is zero, so it has no phase"}
+  set angle [expr {atan2($cosine, $sine) - atan2($reference_cosine, $reference_sine)}]
+  set pi [expr {acos(-1)}]
+  while {$angle > $pi} {set angle [expr {$angle - 2 * $pi}]}
+  while {$angle <= -$pi} {set angle [expr {$angle + 2 * $pi}]}
+  return [expr {$angle * 180 / $pi}]
 }
 
 # WINDOW AVERAGE

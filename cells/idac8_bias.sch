@@ -20,8 +20,11 @@ T {second unit copy, same sizes as A} 840 -450 0 0 0.2 0.2 {}
 T {unit resistor} 540 -450 0 0 0.2 0.2 {}
 T {unit MP, 20/1.6 in two fingers} 540 -310 0 0 0.2 0.2 {}
 T {unit MC, drain on VBP closes the diode across the cascode} 540 -170 0 0 0.2 0.2 {}
-T {lvt PMOS held in inversion, 63 pF, the most that still lets VBP settle within 1 mV by 26 us at ss_cold} 1140 -210 0 0 0.2 0.2 {}
+T {lvt PMOS held in inversion, 95 pF, so VBP follows VDDA within 0.05 mV at 1 MHz at ss_hot} 1140 -210 0 0 0.2 0.2 {}
 T {23 pF, since a larger one settles VBC after VBP for little ripple gain} 1140 -10 0 0 0.2 0.2 {}
+T {GATE RAIL} 1500 -320 0 0 0.3 0.3 {}
+T {about 40 kOhm, with C_GATE a corner near 50 kHz at res low} 1540 -210 0 0 0.2 0.2 {}
+T {80 pF in inversion, so a full-scale step dips the rail by about 60 mV} 1540 -10 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -640 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -700 -600 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -560 0 0 {name=p3 lab=IREF}
@@ -29,6 +32,7 @@ C {opin.sym} -700 -520 0 0 {name=p4 lab=VBP}
 C {opin.sym} -700 -480 0 0 {name=p5 lab=VBC}
 C {opin.sym} -700 -440 0 0 {name=p6 lab=VBN}
 C {opin.sym} -700 -400 0 0 {name=p7 lab=VCN}
+C {opin.sym} -700 -360 0 0 {name=p8 lab=VGATE}
 C {sky130_fd_pr/res_high_po_0p35.sym} -400 -200 0 0 {name=R_PIN
 L=2
 model=res_high_po_0p35
@@ -294,7 +298,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -200 0 0 {name=C_VBP
 L=10
 W=10
 nf=1
-mult=88
+mult=132
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -324,3 +328,28 @@ C {lab_pin.sym} 1100 -30 0 0 {name=l64 lab=VDDA}
 C {lab_pin.sym} 1060 0 0 0 {name=l65 lab=VBC}
 C {lab_pin.sym} 1100 0 0 0 {name=l66 lab=VDDA}
 C {lab_pin.sym} 1100 30 0 0 {name=l67 lab=VDDA}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -200 0 0 {name=R_GATE
+L=39
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1500 -230 0 0 {name=l68 lab=VDDA}
+C {lab_pin.sym} 1500 -170 0 0 {name=l69 lab=VGATE}
+C {lab_pin.sym} 1480 -200 0 0 {name=l70 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=C_GATE
+L=10
+W=10
+nf=1
+mult=110
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 1460 0 0 0 {name=l72 lab=VGATE}
+C {lab_pin.sym} 1500 0 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 1500 30 0 0 {name=l74 lab=VSS}

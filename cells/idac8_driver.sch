@@ -20,6 +20,7 @@ T {L 0.3 for leakage at ff_hot} 560 -610 0 0 0.2 0.2 {}
 T {L 0.3 for leakage at ff_hot} 1260 -610 0 0 0.2 0.2 {}
 T {L 0.3 for leakage at ff_hot} 1960 -610 0 0 0.2 0.2 {}
 T {DRIVERS} -300 0 0 0 0.3 0.3 {}
+T {output stages on the quiet gate rail, so an off gate does not carry the supply ripple} -300 40 0 0 0.2 0.2 {}
 T {OUT WAY} -300 80 0 0 0.3 0.3 {}
 T {weak, so the out switch lets go over a few ns and the holder can follow DUMP} 60 190 0 0 0.2 0.2 {}
 T {about 0.5 ns into the switch gate} 60 290 0 0 0.2 0.2 {}
@@ -36,6 +37,7 @@ T {about 0.5 ns into the switch gate} 2660 290 0 0 0.2 0.2 {}
 T {weak, so CONFIRM rises late} 2960 190 0 0 0.2 0.2 {}
 T {strong, trips only with the gate near VSS} 2960 290 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -600 -640 0 0 {name=p0 lab=VGATE}
 C {iopin.sym} -600 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=ON}
 C {ipin.sym} -600 -480 0 0 {name=p4 lab=SELECT}
@@ -567,8 +569,8 @@ model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l129 lab=GATE_OUT}
 C {lab_pin.sym} -20 200 0 0 {name=l130 lab=ENABLE_OUT}
-C {lab_pin.sym} 20 170 0 0 {name=l131 lab=VDDA}
-C {lab_pin.sym} 20 200 0 0 {name=l132 lab=VDDA}
+C {lab_pin.sym} 20 170 0 0 {name=l131 lab=VGATE}
+C {lab_pin.sym} 20 200 0 0 {name=l132 lab=VGATE}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MDRVON
 L=0.3
 W=1
@@ -635,8 +637,8 @@ model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l177 lab=GATE_DUMP}
 C {lab_pin.sym} 1280 200 0 0 {name=l178 lab=ENABLE_DUMP}
-C {lab_pin.sym} 1320 170 0 0 {name=l179 lab=VDDA}
-C {lab_pin.sym} 1320 200 0 0 {name=l180 lab=VDDA}
+C {lab_pin.sym} 1320 170 0 0 {name=l179 lab=VGATE}
+C {lab_pin.sym} 1320 200 0 0 {name=l180 lab=VGATE}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MDRVDN
 L=0.3
 W=1
@@ -703,8 +705,8 @@ model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 2620 230 0 0 {name=l225 lab=GATE_TEST}
 C {lab_pin.sym} 2580 200 0 0 {name=l226 lab=ENABLE_TEST}
-C {lab_pin.sym} 2620 170 0 0 {name=l227 lab=VDDA}
-C {lab_pin.sym} 2620 200 0 0 {name=l228 lab=VDDA}
+C {lab_pin.sym} 2620 170 0 0 {name=l227 lab=VGATE}
+C {lab_pin.sym} 2620 200 0 0 {name=l228 lab=VGATE}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MDRVTN
 L=0.3
 W=1

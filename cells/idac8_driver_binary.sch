@@ -15,6 +15,7 @@ T {NON-OVERLAP LOGIC} 500 -720 0 0 0.3 0.3 {}
 T {L 0.3 for leakage at ff_hot} 560 -610 0 0 0.2 0.2 {}
 T {L 0.3 for leakage at ff_hot} 1260 -610 0 0 0.2 0.2 {}
 T {DRIVERS} -300 0 0 0 0.3 0.3 {}
+T {output stages on the quiet gate rail, so an off gate does not carry the supply ripple} -300 40 0 0 0.2 0.2 {}
 T {OUT WAY} -300 80 0 0 0.3 0.3 {}
 T {weak, so the out switch lets go over a few ns and the holder can follow DUMP} 60 190 0 0 0.2 0.2 {}
 T {about 0.5 ns into the switch gate} 60 290 0 0 0.2 0.2 {}
@@ -26,6 +27,7 @@ T {about 0.5 ns into the switch gate} 1360 290 0 0 0.2 0.2 {}
 T {weak, so CONFIRM rises late} 1660 190 0 0 0.2 0.2 {}
 T {strong, trips only with the gate near VSS} 1660 290 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -600 -640 0 0 {name=p0 lab=VGATE}
 C {iopin.sym} -600 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=ON}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=GATE_OUT}
@@ -249,8 +251,8 @@ model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l57 lab=GATE_OUT}
 C {lab_pin.sym} -20 200 0 0 {name=l58 lab=ENABLE_OUT}
-C {lab_pin.sym} 20 170 0 0 {name=l59 lab=VDDA}
-C {lab_pin.sym} 20 200 0 0 {name=l60 lab=VDDA}
+C {lab_pin.sym} 20 170 0 0 {name=l59 lab=VGATE}
+C {lab_pin.sym} 20 200 0 0 {name=l60 lab=VGATE}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MDRVON
 L=0.3
 W=1
@@ -317,8 +319,8 @@ model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l105 lab=GATE_DUMP}
 C {lab_pin.sym} 1280 200 0 0 {name=l106 lab=ENABLE_DUMP}
-C {lab_pin.sym} 1320 170 0 0 {name=l107 lab=VDDA}
-C {lab_pin.sym} 1320 200 0 0 {name=l108 lab=VDDA}
+C {lab_pin.sym} 1320 170 0 0 {name=l107 lab=VGATE}
+C {lab_pin.sym} 1320 200 0 0 {name=l108 lab=VGATE}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MDRVDN
 L=0.3
 W=1

@@ -10,7 +10,7 @@ XCORE VDDA VDDD VSS IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CO
 .subckt idac8_core VDDA VDDD VSS IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 TEST_EN STROBE RST_N DUMP SENSE
 
 * bias and holder
-XBIAS VDDA VSS IREF VBP VBC VBN VCN idac8_bias
+XBIAS VDDA VSS IREF VBP VBC VBN VCN VGATE idac8_bias
 XHOLDER VDDA VSS VBN VCN VBP VBC IOUT SENSE DUMP idac8_holder
 
 * segment logic on VDDD
@@ -21,8 +21,8 @@ XLOGIC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 TEST_EN STROBE RST_N
 + UNARY_SELECT8 UNARY_SELECT9 UNARY_SELECT10 UNARY_SELECT11 UNARY_SELECT12 UNARY_SELECT13 UNARY_SELECT14
 + BINARY_ON0 BINARY_ON1 BINARY_ON2 BINARY_ON3 VDDD VSS idac8_logic
 
-* gate drivers on VDDA
-XDRIVERS VDDA VSS
+* gate drivers on VDDA, output stages on the gate rail
+XDRIVERS VDDA VGATE VSS
 + UNARY_ON0 UNARY_ON1 UNARY_ON2 UNARY_ON3 UNARY_ON4 UNARY_ON5 UNARY_ON6 UNARY_ON7
 + UNARY_ON8 UNARY_ON9 UNARY_ON10 UNARY_ON11 UNARY_ON12 UNARY_ON13 UNARY_ON14
 + UNARY_SELECT0 UNARY_SELECT1 UNARY_SELECT2 UNARY_SELECT3 UNARY_SELECT4 UNARY_SELECT5 UNARY_SELECT6 UNARY_SELECT7

@@ -56,6 +56,27 @@ case tone_other_frequency {
   near [measure::tone $times $values 1e6 4] 0 2e-6
 }
 
+# A lead of 50 degrees and a lag of 120 degrees, each against a supply at its own phase
+foreach {shift expected} {50 50 -120 -120} {
+  case phase_$expected {
+    set radians [expr {$shift * acos(-1) / 180}]
+    lassign [sampled {expr {1.8 + 0.05 * sin(2 * acos(-1) * 1e6 * $t + 0.4)}} 6e-6] times supply
+    lassign [sampled [list expr "1.2e-6 * sin(2 * acos(-1) * 1e6 * \$t + 0.4 + $radians)"] 6e-6] times output
+    set reference [measure::phasor $times $supply 1e6 4]
+    set phasor [measure::phasor $times $output 1e6 4]
+    expr {[near [measure::phase $phasor $reference] $expected 0.2] && [near [measure::tone $times $output 1e6 4] 1.2e-6 0.01e-6]}
+  }
+}
+
+case phasor_parts {
+  lassign [sampled {expr {3e-6 * sin(2 * acos(-1) * 1e6 * $t) - 1e-6 * cos(2 * acos(-1) * 1e6 * $t)}} 6e-6] times values
+  lassign [measure::phasor $times $values 1e6 4] sine cosine
+  expr {[near $sine 3e-6 0.02e-6] && [near $cosine -1e-6 0.02e-6]}
+}
+
+fails phase_zero_reference {measure::phase {1e-6 0} {0 0}} "*reference phasor is zero*"
+fails phase_zero {measure::phase {0 0} {0.05 0}} "*no phase*"
+
 fails tone_short {
   lassign [sampled {expr {sin($t)}} 2e-6] times values
   measure::tone $times $values 1e6 4

@@ -38,13 +38,13 @@ case post_ripple {
   set margin {}
   foreach t $times {
     set phase [expr {2 * acos(-1) * 1e6 * $t}]
-    lappend output [expr {1.275e-3 + 0.8e-6 * sin($phase)}]
+    lappend output [expr {1.275e-3 + 0.8e-6 * sin($phase + 50 * acos(-1) / 180)}]
     lappend supply [expr {1.8 + 0.05 * sin($phase)}]
     lappend tracking [expr {-1.05 + 0.03e-3 * cos($phase)}]
     lappend margin [expr {0.12 + 0.04 * sin($phase)}]
   }
   set figures [post ripple.tcl [dict create ripple.dat [wrdata $times $output $supply $tracking $margin]]]
-  expr {[near [dict get $figures ripple_ua] 0.8 0.005] && [near [dict get $figures supply_tone_mv] 50 0.1]
+  expr {[near [dict get $figures ripple_ua] 0.8 0.005] && [near [dict get $figures ripple_phase_deg] 50 0.5] && [near [dict get $figures supply_tone_mv] 50 0.1]
     && [near [dict get $figures vbp_tracking_mv] 0.03 0.001] && [near [dict get $figures cascode_margin_mv] 80 0.5]}
 }
 
@@ -121,3 +121,38 @@ foreach worst {code0_0v3 code255_0v9} {
 fails post_stability_missing_case {
   post stability.tcl [dict create stability_code0_0v3.dat [loop_file 1e6]]
 } "*no data file*"
+
+# TEST PIN ABOVE IOUT
+# Levels of IOUT and ITEST in the four windows, test mode off then on, ITEST at 0.6 then 0.9 V
+proc itest_run {levels} {
+  set times [time_grid 12e-6 10e-9]
+  set output {}
+  set test {}
+  foreach t $times {
+    set window [expr {min(3, int($t / 3e-6))}]
+    lassign [lindex $levels $window] current tested
+    lappend output $current
+    lappend test $tested
+  }
+  return [dict create itest.dat [wrdata $times $output $test]]
+}
+
+# The off error largest in the first case and the on error in the second
+foreach {name levels iout leakage} {
+  off_worst {{1.275e-3 0} {1.2755e-3 -0.4e-6} {1.195e-3 80e-6} {1.1951e-3 79.9e-6}} 0.1 0.08
+  on_worst {{1.275e-3 -1e-9} {1.2751e-3 -0.1e-6} {1.195e-3 80e-6} {1.1954e-3 79.7e-6}} 0.08 0.06
+} {
+  case post_itest_$name {
+    set figures [post itest.tcl [itest_run $levels]]
+    expr {[near [dict get $figures iout_error_lsb] $iout 1e-6] && [near [dict get $figures leakage_lsb] $leakage 1e-6]}
+  }
+}
+
+case post_itest_modes {
+  set figures [post itest.tcl [itest_run {{1.275e-3 0} {1.2755e-3 -0.4e-6} {1.195e-3 80e-6} {1.1951e-3 79.9e-6}}]]
+  expr {[near [dict get $figures iout_error_off_lsb] 0.1 1e-6] && [near [dict get $figures iout_error_on_lsb] 0.02 1e-6]
+    && [near [dict get $figures leakage_off_lsb] 0.08 1e-6] && [near [dict get $figures leakage_on_lsb] 0.02 1e-6]}
+}
+
+fails post_itest_never_selected {post itest.tcl [itest_run {{1.275e-3 0} {1.275e-3 0} {1.275e-3 0} {1.275e-3 0}}]} "*not one segment*"
+fails post_itest_missing {post itest.tcl {}} "*no data file*"
