@@ -124,18 +124,22 @@ foreach {name steps} $variants {
   }
   spit [file join $folder run.sp] $variant_deck
   spit [file join $folder cells.spice] $variant_cells
+  # The kit's ngspice settings, which select the BSIM compatibility mode that signoff runs in
+  file copy -force [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $folder .spiceinit]
 
   # A finished run of the same deck is read again, not rerun
   set done [file join $folder done.sp]
-  if {![file exists $done] || [slurp $done] ne "$variant_deck$variant_cells"} {
+  set inputs "[slurp [file join $folder .spiceinit]]$variant_deck$variant_cells"
+  if {![file exists $done] || [slurp $done] ne $inputs} {
     file delete $done
     if {[catch {exec sh -c "cd $folder && ngspice -b run.sp > run.log 2>&1"} message]} {
       error "$name: ngspice failed: $message"
     }
-    spit $done $variant_deck$variant_cells
+    spit $done $inputs
   }
   set log [slurp [file join $folder run.log]]
   if {[regexp -line {^.*(Error|error:).*$} $log line]} {error "$name: $line"}
+  if {![string match "*Compatibility modes selected: hs a*" $log]} {error "$name: not run in the kit's compatibility mode"}
 
   set data [measure::read_table [file join $folder ripple.dat] {time output vdda tracking margin}]
   set times [dict get $data time]
