@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-set data [measure::read_table [file join $env(SIGNOFF_DIR) itest.dat] {time output test}]
+set data [measure::read_table [file join $env(SIGNOFF_DIR) itest.dat] {time output test junctions unselected}]
 set times [dict get $data time]
 set lsb 5e-6
 
@@ -10,20 +10,25 @@ set windows {off_low 3 off_high 6 on_low 9 on_high 12}
 dict for {name end} $windows {
   set from [expr {($end - 1) * 1e-6}]
   set to [expr {($end - 0.05) * 1e-6}]
-  dict set output $name [measure::average $times [dict get $data output] $from $to]
-  dict set test $name [measure::average $times [dict get $data test] $from $to]
+  foreach column {output test junctions unselected} {
+    dict set levels $column $name [measure::average $times [dict get $data $column] $from $to]
+  }
 }
 
 # A selected segment must read at ITEST, or test mode never started
-set selected [expr {[dict get $test on_low] / $lsb}]
+set selected [expr {[dict get $levels test on_low] / $lsb}]
 if {abs($selected - 16) > 1} {error "test mode reads [format %.3g $selected] LSB at ITEST, not one segment"}
 
-# IOUT against the same state with ITEST at 0.6 V, and the extra current into ITEST
-foreach mode {off on} {
-  set output_error($mode) [expr {abs([dict get $output ${mode}_high] - [dict get $output ${mode}_low]) / $lsb}]
-  set leakage($mode) [expr {abs([dict get $test ${mode}_high] - [dict get $test ${mode}_low]) / $lsb}]
+# IOUT against the same state with ITEST at 0.6 V, and the junction current from ITEST into
+# the wells of the unselected segments with ITEST at 0.9 V
+foreach mode {off on} column {junctions unselected} {
+  set output_error($mode) [expr {abs([dict get $levels output ${mode}_high] - [dict get $levels output ${mode}_low]) / $lsb}]
+  set leakage($mode) [expr {abs([dict get $levels $column ${mode}_high]) / $lsb}]
   measure::print iout_error_${mode}_lsb $output_error($mode)
   measure::print leakage_${mode}_lsb $leakage($mode)
 }
 measure::print iout_error_lsb [expr {max($output_error(off), $output_error(on))}]
 measure::print leakage_lsb [expr {max($leakage(off), $leakage(on))}]
+
+# The selected segment's own reading at ITEST, 0.9 V against 0.6 V
+measure::print selected_shift_lsb [expr {([dict get $levels test on_high] - [dict get $levels test on_low]) / $lsb}]
