@@ -23,8 +23,8 @@ T {unit MC, drain on VBP closes the diode across the cascode} 540 -170 0 0 0.2 0
 T {lvt PMOS held in inversion, 80 pF, so VBP follows VDDA within 0.06 mV at 1 MHz at ss_hot} 1140 -210 0 0 0.2 0.2 {}
 T {23 pF, since a larger one settles VBC after VBP for little ripple gain} 1140 -10 0 0 0.2 0.2 {}
 T {GATE RAIL} 1500 -320 0 0 0.3 0.3 {}
-T {about 40 kOhm, with C_GATE a corner near 50 kHz at res low} 1540 -210 0 0 0.2 0.2 {}
-T {80 pF in inversion, so a full-scale step dips the rail by about 60 mV} 1540 -10 0 0 0.2 0.2 {}
+T {about 40 kOhm, which with C_GATE keeps the rail corner below 55 kHz at res low} 1540 -210 0 0 0.2 0.2 {}
+T {about 85 pF in inversion, so one full-scale step dips the rail by about 25 mV and alternating steps by under 60 mV} 1540 -10 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -640 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -700 -600 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -560 0 0 {name=p3 lab=IREF}

@@ -1,7 +1,7 @@
-# Splits the full-scale ripple of one ripple run into its paths. Each variant copies the
-# run's deck and removes one path with an ideal element, which no product deck may hold.
-# Usage: tclsh benches/diagnostics/ripple_paths.tcl RUN_FOLDER OUT_FOLDER
-# RUN_FOLDER is what `signoff sim signoff/idac8.toml ripple` leaves for one corner.
+# Diagnostic only. Each variant removes one ripple path with an ideal element, so none of
+# these decks is ever a sign-off bench.
+# Usage: tclsh benches/diagnostics/ripple_paths.tcl RUN_FOLDER OUT_FOLDER, where RUN_FOLDER
+# is one corner's folder left by `signoff sim signoff/idac8.toml ripple`.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure.tcl]
 

@@ -35,6 +35,13 @@ Each note gives what failed, its cause and the fix.
 - **DUMP overshoot at the slow corners.** On a 255 to 0 step the out switches let go in about 0.5 ns, 1.28 mA landed on DUMP at once, and DUMP peaked above VDDA less 0.7 V at ss_cold and ss_hot. The out switch's turn-off pull-up is now a weak 0.42/2 device, so the current moves to DUMP over a few nanoseconds and the holder follows. In the sign-off run of commit 1a5e324 (schematic) DUMP stays 49 mV below the limit at ss_hot and 50 mV at ss_cold, and the 255 to 0 step settles in 18 ns at ss_hot.
 - **Static current.** The tail's bias diode branch ran at 5 uA and the block drew 15.8 uA at ss_cold. The branch now runs at 2.5 uA at the same current density.
 
+## Ripple
+
+- **Off gates carried the supply ripple.** At full scale every dump and test switch is off with its gate at the driver's high level, which was VDDA, while its segment node stays at IOUT. Its gate capacitance put 0.35 uA in quadrature into IOUT, the largest single path of the 1.10 uA measured at ss_hot with IOUT at 0.9 V (path diagnostics on the sign-off sim of commit 1200640 at ss_hot, schematic). The drivers' output stages now run from the filtered gate rail VGATE, and that path is down to 0.014 uA (the same diagnostics on commit 1f8645b).
+- **VBP tracking at ss_hot.** With 63 pF of decoupling VBP read 0.066 mV against the plan's 0.06 mV with IOUT at 0.9 V. At 95 pF VBP settled so slowly after power-up that the function testbench read a code error of 0.46 LSB and a test-read error of 0.096 LSB at ss_cold (sign-off sim of commit 39a749f at ss_cold, schematic). At 80 pF VBP reads 0.055 mV at ss_hot (sign-off sim of commit 1f8645b at ss_hot, schematic), and the function testbench reads 0.16 LSB and 0.048 LSB at ss_cold (commit 1f8645b) and 0.21 LSB and 0.070 LSB at ss_hot (commit d9abe98), where the gate rail with 63 pF had read 0.071 LSB and 0.046 LSB. The first codes after power-up carry that error, since VBP settles more slowly with more decoupling.
+- **Test pin above IOUT at ff_hot.** With IOUT at 0.3 V, code 255, one segment selected and the tester holding ITEST at 0.9 V through 1 kOhm, the pin rises to 0.98 V and the drain junctions of the unselected test switches pass 0.53 uA (0.107 LSB) into their segment nodes and on to IOUT. Both itest rows miss their 0.1 LSB there (sign-off sim of commit d9abe98 at ff_hot, schematic). Test mode off reads 0.017 LSB. The fix the plan names is a test path that blocks both ways (two switches back to back, or one switch in a VDDA well), which lies in the switch cell. Still open.
+- **Diagnostic decks without the kit's settings.** The first path diagnostics ran ngspice without the kit's spinit, so BSIM's nf and W compatibility mode was off, and the baseline read 1.08 uA where the sign-off sim of the same deck read 1.10 uA. The diagnostic script now copies the kit's spinit into each run folder and refuses a log without the compatibility mode.
+
 ## Testbenches
 
 - **Branch currents rang.** Under trapezoidal integration the current of a 0 V source feeding the 5 pF driver model rang from step to step, and settling read as 2000 ns. The settling, supply and ripple testbenches integrate with Gear.
