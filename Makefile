@@ -6,7 +6,7 @@ CELLS := idac8_unit idac8_switch idac8_switch_binary idac8_driver idac8_driver_b
 CELL_NETLISTS := $(CELLS:%=build/spice/%.spice)
 GENERATED := build/logic/idac8_logic.spice build/netlist/idac8_array.spice build/netlist/idac8_drivers.spice build/benches/function_stimulus.spice build/benches/linearity_codes.spice
 
-.PHONY: all netlists update test signoff clean
+.PHONY: all netlists update test signoff crossings gear clean
 
 all: netlists
 
@@ -55,6 +55,15 @@ test:
 
 signoff: netlists
 	signoff run signoff/idac8.toml
+
+# OUTSIDE CI
+# Each testbench once at the range crossings that the sign-off corners leave out
+crossings: netlists
+	tclsh crossings/run.tcl
+
+# The test counter on the logic alone under Gear and trapezoidal integration
+gear: netlists
+	tclsh crossings/gear.tcl
 
 clean:
 	rm -rf build
