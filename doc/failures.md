@@ -38,7 +38,32 @@ Each note gives what failed, its cause and the fix.
 ## Testbenches
 
 - **Branch currents rang.** Under trapezoidal integration the current of a 0 V source feeding the 5 pF driver model rang from step to step, and settling read as 2000 ns. The settling, supply and ripple testbenches integrate with Gear.
-- **Counter under Gear.** With Gear integration the counter's flip-flops counted twice on some strobe edges, so test mode selected the wrong segment. The function testbench keeps trapezoidal integration and reads its currents across the load resistors, where no ringing appears.
+- **Counter under Gear.** With Gear integration the counter's flip-flops counted twice on some strobe edges, so test mode selected the wrong segment. The function testbench keeps trapezoidal integration and reads its currents across the load resistors, where no ringing appears. The cause is numerical, see the note under Logic.
 - **Slow linearity sweep.** In an interrupted sign-off run at commit 7d850c6, a linearity run with mismatch took 13 to 25 minutes, because gmin stepping ran at about 150 of the 256 sweep points. The cause is the simulator mode, not the circuit. Under HSPICE compatibility ngspice solves every sweep point from a cold start, and a cold start of the holder loop fails plain Newton iteration. The testbench leaves that mode before its sweep, so each point starts from the last one, and a tt run at commit 803bb5a took about 2 minutes, with the same currents to within 1e-14 A. At ss_cold and ss_hot some points still need gmin stepping, and a run takes about 8 minutes. The sweep also visits the codes so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order).
 - **Readings across an edge.** The function testbench first averaged each code over a window that ended on the next code's edge, so a synthetic ideal DAC read 3 LSB off at code 0. Each reading now stops 20 ns ahead of the next edge, and a test runs the post script on a synthetic ideal run.
 - **Test-mode readings.** The strobe readings first ran past the point where the next strobe's code is set, which read the segments of code 240 under code 112. Readings now end half a strobe period after their strobe.
+
+## Logic
+
+- **Extra counts under Gear.** The test-segment counter advanced by an extra step on some strobe edges when the whole circuit ran under Gear integration. We ran the gate netlist alone (`make gear`, deck crossings/gear.sp at tt, 27 C, VDDD 1.8 V, twenty strobes through kit buffers from 1 ns edges, 5 fF on every enable) under both methods at several maximum steps. The table gives the result of each run of `make gear` at commit 189422b, schematic.
+
+  | Method | Maximum step | Wrong counts in 21 readings | Counts after strobes 16 to 20 |
+  |---|---|---|---|
+  | Gear | 20 ns | 4 | 0 3 4 5 6 |
+  | Gear | 5 ns | 3 | 0 1 3 4 5 |
+  | Gear | 1 ns | 4 | 0 3 4 5 6 |
+  | Gear | 0.5 ns | 0 | 0 1 2 3 4 |
+  | Gear | 0.2 ns | 0 | 0 1 2 3 4 |
+  | Gear | 0.1 ns | 0 | 0 1 2 3 4 |
+  | Gear, trtol 1 | 1 ns | 0 | 0 1 2 3 4 |
+  | Gear, reltol 1e-5 | 1 ns | 0 | 0 1 2 3 4 |
+  | trapezoidal | 20 ns | 0 | 0 1 2 3 4 |
+  | trapezoidal | 1 ns | 0 | 0 1 2 3 4 |
+
+  The error lands on strobe 17 or 18 depending on the step, and it goes away at 0.5 ns or with a tighter truncation or tolerance setting, so it is numerical and not a race in the logic. In the Gear run at 1 ns, bit 1 rises on the falling edge of strobe 17 (3550 ns), 49 ns after its D input settled. A copy of that deck that also saved the flip-flop's internal nodes shows the cause. The master latch of that flip-flop (node a_761_289# of sky130_fd_sc_hd__dfrtp_1) jumps from 0 to 1.45 V at 3550.5 ns while its internal clocks still sit at 1.80 V and 0 V, so the latch is closed and no device can drive it, and the open slave passes the wrong value to Q. At 0.2 ns the same latch opens only after the clock falls and the slave holds 0. A testbench that clocks the counter under Gear must limit its maximum step to 0.5 ns or set trtol to 1. The settling, supply and ripple testbenches hold STROBE low, so their figures are not affected.
+
+
+## Crossings
+
+- **Cascode margin at the fast, hot, low-supply crossing.** At ff, 85 C, VDDA 1.71 V with the high resistor and capacitor corners, and IOUT at 0.9 V, MC keeps only 7.4 mV beyond its Vdsat in the ripple trough, against the project's 50 mV (crossing run of commit 189422b at ff_hot_low_vdda, schematic). An operating point at the trough shows that the unit's resistor drops 363 mV there (339 mV at ss_hot), MP keeps 81 mV beyond Vdsat and MC 7 mV, so the two together have 88 mV to share and no VBC can give each 50 mV. The plan's fallback, a 50 kOhm unit resistor, frees about 60 mV at this crossing. Not mended yet.
+- **VBP tracking at the same crossing.** VBP's 1 MHz amplitude relative to VDDA is 0.083 mV with IOUT at 0.9 V, over the plan's 0.06 mV (same run). The row is already open at ss_hot.
