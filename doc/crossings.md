@@ -81,4 +81,4 @@ Every other figure meets its row at every crossing. The lowest DUMP margin, 28 m
 
 ## Rerunning
 
-`make crossings` runs every crossing, two ngspice at a time, in about 25 minutes. `tclsh crossings/run.tcl -bench BENCH CROSSING` reruns one testbench at one crossing, and the names tt, ss_cold, ss_hot and ff_hot run the locked corners with the same header for comparison. build/crossings/figures.csv gathers the figures of every run folder with the commit of each run.
+`make crossings` runs every crossing, two ngspice at a time, in about 30 minutes on a shared machine. `tclsh crossings/run.tcl -bench BENCH CROSSING` reruns one testbench at one crossing, and the names tt, ss_cold, ss_hot and ff_hot run the locked corners with the same header for comparison. build/crossings/figures.csv gathers the figures of every run folder with the commit of each run.
