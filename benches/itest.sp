@@ -50,44 +50,11 @@ XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 .control
 set num_threads=1
 save vout#branch itest tester
-
-* Drain junctions of the test switches, from ITEST into each segment's well
-save @m.xdut.xcore.xarray.xswu0.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu1.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu2.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu3.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu4.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu5.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu6.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu7.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu8.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu9.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu10.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu11.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu12.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu13.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xdut.xcore.xarray.xswu14.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
 tran 2n 12u 0 20n
 
 * The tester's current is read across its resistor, positive out of the pin
 let test = (v(itest) - v(tester)) / 1k
-let junctions = @m.xdut.xcore.xarray.xswu0.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu1.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu2.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu3.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu4.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu5.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu6.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu7.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu8.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu9.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu10.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu11.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu12.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu13.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xarray.xswu14.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-let unselected = junctions - @m.xdut.xcore.xarray.xswu0.xmswt.msky130_fd_pr__pfet_01v8_lvt[ibd]
-wrdata itest.dat vout#branch test junctions unselected
+wrdata itest.dat vout#branch test
 .endc
 
 .end

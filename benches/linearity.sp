@@ -46,7 +46,7 @@ XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 
 .control
 set num_threads=1
-save vout#branch code vdda xdut.xcore.xarray.xu0_0.source
+save vout#branch code vdda xdut.xcore.xbias.ref_a_source
 + @m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]
@@ -68,7 +68,7 @@ op
 let vbp_compliance_mv = 1e3 * (@m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat])
 let vbc_compliance_mv = 1e3 * (@m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat])
 let mirror_copy_pct = 100 * ((@m.xdut.xcore.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]) / 10u - 1)
-let unit_resistance_kohm = 1e-3 * (v(vdda) - v(xdut.xcore.xarray.xu0_0.source)) / (vout#branch / 255)
+let unit_resistance_kohm = 1e-3 * (v(vdda) - v(xdut.xcore.xbias.ref_a_source)) / @m.xdut.xcore.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id]
 echo "vbp_compliance_mv = $&vbp_compliance_mv"
 echo "vbc_compliance_mv = $&vbc_compliance_mv"
 echo "mirror_copy_pct = $&mirror_copy_pct"

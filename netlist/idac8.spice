@@ -49,14 +49,4 @@ CVBC_ROUTE VBC VDDA 15f
 CDUMP_ROUTE DUMP VSS 15f
 CIOUT_ROUTE IOUT VSS 30f
 
-* ARRAY ESTIMATES
-* Bias lines of about 2 mm over the n-well under a VDDA shield, and the output buses along
-* the switch row. Remove these once the extracted array is simulated.
-CVBP_SHIELD VBP VDDA 200f
-CVBP_EDGE VBP VSS 20f
-CVBC_SHIELD VBC VDDA 200f
-CVBC_EDGE VBC VSS 20f
-CIOUT IOUT VSS 40f
-CDUMP DUMP VSS 40f
-CITEST ITEST VSS 40f
 .ends idac8_core

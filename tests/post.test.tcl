@@ -123,15 +123,14 @@ fails post_stability_missing_case {
 } "*no data file*"
 
 # TEST PIN ABOVE IOUT
-# Levels of IOUT, ITEST, all test-switch junctions and the unselected ones in the four
-# windows: test mode off then on, ITEST at 0.6 then 0.9 V
+# Levels of IOUT and ITEST in the four windows: test mode off then on, ITEST at 0.6 then 0.9 V
 proc itest_run {levels} {
   set times [time_grid 12e-6 10e-9]
-  set columns {{} {} {} {}}
+  set columns {{} {}}
   foreach t $times {
     set window [expr {min(3, int($t / 3e-6))}]
     set level [lindex $levels $window]
-    for {set i 0} {$i < 4} {incr i} {
+    for {set i 0} {$i < 2} {incr i} {
       lset columns $i [concat [lindex $columns $i] [lindex $level $i]]
     }
   }
@@ -140,8 +139,8 @@ proc itest_run {levels} {
 
 # The off figures largest in the first case and the on figures in the second
 foreach {name levels iout leakage} {
-  off_worst {{1.275e-3 0 1e-12 1e-12} {1.2755e-3 -0.4e-6 0.4e-6 0.4e-6} {1.195e-3 80e-6 0 0} {1.1951e-3 79.8e-6 0.1e-6 0.1e-6}} 0.1 0.08
-  on_worst {{1.275e-3 0 0 0} {1.2751e-3 -0.1e-6 0.1e-6 0.1e-6} {1.195e-3 80e-6 0 0} {1.1954e-3 79.7e-6 0.3e-6 0.3e-6}} 0.08 0.06
+  off_worst {{1.275e-3 0} {1.2755e-3 -0.4e-6} {1.195e-3 80e-6} {1.1951e-3 79.8e-6}} 0.1 0.08
+  on_worst {{1.275e-3 0} {1.2751e-3 -0.1e-6} {1.195e-3 80e-6} {1.1954e-3 79.7e-6}} 0.08 0.08
 } {
   case post_itest_$name {
     set figures [post itest.tcl [itest_run $levels]]
@@ -149,19 +148,19 @@ foreach {name levels iout leakage} {
   }
 }
 
-# The selected segment's own junction and its compliance are not leakage
+# The selected segment's own compliance is not leakage
 case post_itest_modes {
-  set figures [post itest.tcl [itest_run {{1.275e-3 0 0 0} {1.2755e-3 -0.4e-6 0.4e-6 0.4e-6} {1.195e-3 80e-6 0 0} {1.1951e-3 79e-6 0.15e-6 0.1e-6}}]]
+  set figures [post itest.tcl [itest_run {{1.275e-3 0} {1.2755e-3 -0.4e-6} {1.195e-3 80e-6} {1.1951e-3 79e-6}}]]
   expr {[near [dict get $figures iout_error_off_lsb] 0.1 1e-6] && [near [dict get $figures iout_error_on_lsb] 0.02 1e-6]
     && [near [dict get $figures leakage_off_lsb] 0.08 1e-6] && [near [dict get $figures leakage_on_lsb] 0.02 1e-6]
     && [near [dict get $figures selected_shift_lsb] -0.2 1e-6]}
 }
 
-fails post_itest_never_selected {post itest.tcl [itest_run {{1.275e-3 0 0 0} {1.275e-3 0 0 0} {1.275e-3 0 0 0} {1.275e-3 0 0 0}}]} "*not one segment*"
-fails post_itest_no_junctions {
-  set run [itest_run {{1.275e-3 0 0 0} {1.2755e-3 0 0 0} {1.195e-3 80e-6 0 0} {1.1951e-3 79e-6 0 0}}]
+fails post_itest_never_selected {post itest.tcl [itest_run {{1.275e-3 0} {1.275e-3 0} {1.275e-3 0} {1.275e-3 0}}]} "*not one segment*"
+fails post_itest_no_pin_current {
+  set run [itest_run {{1.275e-3 0} {1.2755e-3 0} {1.195e-3 80e-6} {1.1951e-3 79e-6}}]
   set rows {}
-  foreach row [split [string trim [dict get $run itest.dat]] "\n"] {lappend rows [join [lrange $row 0 3] " "]}
+  foreach row [split [string trim [dict get $run itest.dat]] "\n"] {lappend rows [join [lrange $row 0 1] " "]}
   post itest.tcl [dict create itest.dat [join $rows "\n"]]
-} "*expected 8*"
+} "*expected 4*"
 fails post_itest_missing {post itest.tcl {}} "*no data file*"
