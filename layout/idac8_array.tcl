@@ -103,7 +103,7 @@ set source_def [device sky130::sky130_fd_pr__pfet_01v8_lvt mp w 10 l 1.6 nf 2 gu
 set cascode_def [device sky130::sky130_fd_pr__pfet_01v8_lvt mc w 6 l 0.5 nf 2 guard 0 botc 0]
 set switch_def [device sky130::sky130_fd_pr__pfet_01v8_lvt sw w 5 l 0.35 nf 8 guard 0 botc 0]
 set switch_binary_def [device sky130::sky130_fd_pr__pfet_01v8_lvt sb w 5 l 0.35 nf 4 guard 0 botc 0]
-set switch_test_def [device sky130::sky130_fd_pr__pfet_01v8_lvt st w 5 l 0.35 nf 2 guard 0 botc 0]
+set switch_test_def [device sky130::sky130_fd_pr__pfet_01v8_lvt st w 5 l 0.35 nf 4 guard 0 botc 0]
 
 proc place {def x y} {
   box values $x [expr {$y + 0.18}] $x [expr {$y + 0.18}]
@@ -181,8 +181,9 @@ proc unit_cell {name dummy} {
 }
 
 # SWITCH CELLS
-# The sources and the well join on SEGMENT along the bottom. Each drain has its own metal 2 bar
-# running right to its bus, and each gate its own metal 2 line to the left edge.
+# The sources and the well join on SEGMENT along the bottom. The out and dump drains have their
+# own metal 2 bars running right to their buses, and each gate its own metal 2 line to the left
+# edge. The test drain's bar runs left to the second test switch, in the ITEST well.
 proc switch_cell {name binary} {
   global switch_width switch_def switch_binary_def switch_test_def
   load $name -force
@@ -194,7 +195,7 @@ proc switch_cell {name binary} {
   if {$binary} {
     set devices [list out $switch_binary_def 6.0 4 dump $switch_binary_def 11.0 4]
   } else {
-    set devices [list out $switch_def 6.0 8 dump $switch_def 13.0 8 test $switch_test_def 18.5 2]
+    set devices [list out $switch_def 6.0 8 dump $switch_def 13.0 8 test $switch_test_def 17.85 4]
   }
   set drain_y {out 7.0 dump 8.5 test 10.0}
   set gate_y {out 11.5 dump 13.0 test 14.5}
@@ -209,10 +210,15 @@ proc switch_cell {name binary} {
         rect m1 [expr {$sx - 0.16}] [expr {$dy - 0.3}] [expr {$sx + 0.16}] [expr {$dy + 0.3}]
         square via1 $sx $dy 0.26
         if {$strip == 1} {set first $sx}
+        set last $sx
       }
     }
     set dy [dict get $drain_y $role]
-    rect m2 [expr {$first - 0.25}] [expr {$dy - 0.25}] $switch_width [expr {$dy + 0.25}]
+    if {$role eq "test"} {
+      rect m2 0 [expr {$dy - 0.25}] [expr {$last + 0.25}] [expr {$dy + 0.25}]
+    } else {
+      rect m2 [expr {$first - 0.25}] [expr {$dy - 0.25}] $switch_width [expr {$dy + 0.25}]
+    }
 
     set half [expr {$fingers * 0.32 - 0.05}]
     rect m1 [expr {$x - $half}] 11.205 [expr {$x + $half}] 11.435
@@ -231,10 +237,14 @@ switch_cell idac8_switch_cell 0
 switch_cell idac8_switch_binary_cell 1
 
 # FLOOR PLAN
-# Left to right: switch row, IOUT, DUMP and ITEST buses, segment channel, array, VBC and VBP
-# trunks. Switch slots share the rows' pitch, one slot for each segment.
+# Left to right: ITEST column, switch row, IOUT and DUMP buses, segment channel, array, VBC and
+# VBP trunks. Switch slots share the rows' pitch, one slot for each segment.
 set origin_y 8.0
-set bus_x {IOUT 23.5 DUMP 26.5 ITEST 29.5}
+set gate_edge -11.5
+set test_well {-9.5 -2.0}
+set test_trunk_x -8.7
+set test_x -5.0
+set bus_x {IOUT 23.5 DUMP 26.5}
 set channel_x 32.0
 set array_x 60.0
 set array_right [expr {$array_x + $columns * $unit_width}]
@@ -324,6 +334,39 @@ foreach segment $segments {
   rect m3 [expr {$x - 0.25}] $origin_y [expr {$x + 0.25}] $switch_top
 }
 
+# TEST COLUMN
+# Every unary segment's second test switch stands in one n-well on ITEST, so that no drain on
+# ITEST sits in a segment's well. An n-tap runs down the column under the ITEST trunk.
+proc test_switch {y} {
+  global switch_test_def test_x test_trunk_x
+  place $switch_test_def $test_x [expr {$y + 8.5}]
+  for {set strip 0} {$strip <= 4} {incr strip} {
+    set sx [expr {$test_x + ($strip - 2) * 0.64}]
+    if {$strip % 2 == 0} {
+      rect m1 [expr {$sx - 0.115}] [expr {$y + 5.2}] [expr {$sx + 0.115}] [expr {$y + 6.0}]
+    } else {
+      rect m1 [expr {$sx - 0.16}] [expr {$y + 9.7}] [expr {$sx + 0.16}] [expr {$y + 10.3}]
+      square via1 $sx [expr {$y + 10.0}] 0.26
+    }
+  }
+
+  # ITEST under the sources, the inner node over to the first switch's drain bar
+  rect m1 [expr {$test_trunk_x - 0.145}] [expr {$y + 5.2}] [expr {$test_x + 1.395}] [expr {$y + 5.5}]
+  stack $test_trunk_x [expr {$y + 5.35}] via1 via2
+  rect m2 [expr {$test_x - 0.89}] [expr {$y + 9.75}] 0 [expr {$y + 10.25}]
+
+  # Gate up on metal 1 to the test gate line, clear of the out and dump lines
+  rect m1 [expr {$test_x - 1.23}] [expr {$y + 11.205}] [expr {$test_x + 1.23}] [expr {$y + 11.435}]
+  rect m1 [expr {$test_x - 0.115}] [expr {$y + 11.205}] [expr {$test_x + 0.115}] [expr {$y + 14.5}]
+  via via1 $test_x [expr {$y + 14.5}]
+}
+
+set unary_top [expr {$origin_y + 14 * $unit_height + 16.0}]
+rect nwell [lindex $test_well 0] [expr {$origin_y + 1.0}] [lindex $test_well 1] $unary_top
+tap n [expr {$test_trunk_x - 0.3}] [expr {$origin_y + 1.5}] [expr {$test_trunk_x + 0.3}] [expr {$unary_top - 0.5}]
+rect m3 [expr {$test_trunk_x - 1.0}] $origin_y [expr {$test_trunk_x + 1.0}] $switch_top
+label_port ITEST m3 [expr {$test_trunk_x - 1.0}] [expr {$switch_top - 2.0}] [expr {$test_trunk_x + 1.0}] $switch_top
+
 # SWITCH ROW
 dict for {bus x} $bus_x {
   rect m3 [expr {$x - 1.0}] $origin_y [expr {$x + 1.0}] $switch_top
@@ -336,18 +379,22 @@ foreach segment $segments {
   box values 0 $y 0 $y
   if {[string index $segment 0] eq "U"} {
     getcell idac8_switch_cell child 0 0
-    set roles {out IOUT 7.0 11.5 dump DUMP 8.5 13.0 test ITEST 10.0 14.5}
+    set gates {out 11.5 dump 13.0 test 14.5}
     set suffix u$n
+    test_switch $y
   } else {
     getcell idac8_switch_binary_cell child 0 0
-    set roles {out IOUT 7.0 11.5 dump DUMP 8.5 13.0}
+    set gates {out 11.5 dump 13.0}
     set suffix b$n
   }
-  foreach {role bus drain_y gate_y} $roles {
+  foreach {bus drain_y} {IOUT 7.0 DUMP 8.5} {
     set bx [dict get $bus_x $bus]
     rect m2 $switch_width [expr {$y + $drain_y - 0.25}] [expr {$bx + 0.25}] [expr {$y + $drain_y + 0.25}]
     via via2 $bx [expr {$y + $drain_y}]
-    label_port gate_${role}_$suffix m2 0 [expr {$y + $gate_y - 0.2}] 0.4 [expr {$y + $gate_y + 0.2}]
+  }
+  dict for {role gate_y} $gates {
+    rect m2 $gate_edge [expr {$y + $gate_y - 0.2}] 0 [expr {$y + $gate_y + 0.2}]
+    label_port gate_${role}_$suffix m2 $gate_edge [expr {$y + $gate_y - 0.2}] [expr {$gate_edge + 0.4}] [expr {$y + $gate_y + 0.2}]
   }
   set x [channel $segment]
   rect m1 $switch_width [expr {$y + 5.2}] [channel B3] [expr {$y + 5.5}]
@@ -395,7 +442,7 @@ lassign $ring_right x1 x2
 label_port VDDA m5 $x1 [expr {$middle - 2.0}] $x2 [expr {$middle + 2.0}]
 
 # SUBSTRATE RING
-set left -3.0
+set left -14.0
 set right [expr {[lindex $ring_right 1] + 2.0}]
 set low [expr {$bottom - 3.0}]
 set high [expr {$switch_top + 3.0}]
