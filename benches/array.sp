@@ -9,7 +9,7 @@ VDDA VDDA 0 {vdd}
 IREF 0 IREF 5u
 RREF IREF 0 1G
 CREF IREF 0 1p
-XBIAS VDDA 0 IREF VBP VBC VBN VCN idac8_bias
+XBIAS VDDA 0 IREF VBP VBC VBN VCN VGATE idac8_bias
 
 * OUTPUTS
 VOUT IOUT 0 {vout}
