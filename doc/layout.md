@@ -6,16 +6,18 @@ The unit array and its switches are drawn by one Magic script, `layout/idac8_arr
 
 ## Floor plan
 
-From left to right the block holds the switch row, the IOUT, DUMP and ITEST buses on met3, a channel of nineteen met3 segment lines, the left side of the VDDA ring, the array of 18 by 18 unit slots, the VBC and VBP trunks, and the right side of the VDDA ring. A p-tap ring on VSS runs around everything.
+From left to right the block holds a column of n-well on ITEST, the switch row, the IOUT and DUMP buses on met3, a channel of nineteen met3 segment lines, the left side of the VDDA ring, the array of 18 by 18 unit slots, the VBC and VBP trunks, and the right side of the VDDA ring. A p-tap ring on VSS runs around everything.
 
 | Item | Size |
 |---|---|
 | unit pitch | 14.2 by 21.2 um |
 | array, dummy ring included | 255.6 by 381.6 um |
 | switch slots | 19, at the row pitch, 21.5 um wide |
-| block area (signoff's `idac8_array.area_um2`) | 139,760 um2 |
+| block area (signoff's `idac8_array.area_um2`, sign-off run of commit e9ab819) | 144,299 um2 |
 
-The switch row stands along the left edge, so the segment wires run along the rows straight into it. Each switch slot has its own n-well on the segment node, with an n-tap at each end so that no p-diffusion is more than 15 um from a tap (LU.3).
+The switch row stands along the left edge, so the segment wires run along the rows straight into it. Each switch slot has its own n-well on the segment node, with an n-tap at each end so that no p-diffusion is more than 15 um from a tap (LU.3). The slot holds the out and dump switches (40/0.35, nf = 8) and the first test switch (20/0.35, nf = 4).
+
+Each unary segment's test path is two 20/0.35 switches back to back, joined drain to drain, so that it blocks whichever of ITEST and the segment node is higher. The second switch of every segment stands in one n-well column on ITEST, left of the switch row, with an n-tap along its whole height under the ITEST trunk (met3). The first switch's drain bar (met2) runs left across the slot to the second switch's drains, and the second switch's gate rises on met1 to the slot's test gate line. Every gate line runs on met2 to the block's left edge, past the column.
 
 ## Unit cell
 
@@ -64,12 +66,13 @@ The binary units stand in point-mirrored pairs, (row 7, column 8 + m) with (row 
 | VSS | met1 | p-tap ring, bottom left corner |
 | VBP | met3 | top of the VBP trunk |
 | VBC | met2 | top of the VBC trunk |
-| IOUT, DUMP, ITEST | met3 | top of each bus |
-| gate_out, gate_dump, gate_test (53) | met2 | left edge of each switch slot |
+| IOUT, DUMP | met3 | top of each bus |
+| ITEST | met3 | top of the trunk over the ITEST column |
+| gate_out, gate_dump, gate_test (53) | met2 | left edge of the block, at each switch slot |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/idac8_array.toml` of commit 143c05b, on the extracted array (capacitance only), which ended in SIGNOFF PASS.
+Every figure below comes from `signoff run signoff/idac8_array.toml` of commit e9ab819, on the extracted array (capacitance only), which ended in SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
@@ -90,18 +93,18 @@ The array bench solves the operating point at reltol 1e-5. At ss_cold a run at 1
 
 The drop is read from the drawn metal. `benches/vdda_drop.tcl` reads the GDS into Magic, flattens it and runs Magic's resistance extraction, keeps every resistor between two pieces of the VDDA net (met1 to met5, vias and the n-well), and takes as a unit's resistor top the VDDA end of each resistor whose other end is off VDDA (255 of them, checked against the extracted netlist that signoff supplies). The top level is not drawn yet, so the pad is taken 100 um from the array's VDDA pin on a 20 um met5 strap (0.145 Ohm), and the reference cell in the bias block taps the pad itself, so the whole feed drop counts against the units. ngspice solves the network with every unit drawing 5 uA at its resistor top.
 
-In the run of commit 143c05b the worst drop from the pad to a resistor top is 0.661 mV, of which the feed takes 0.185 mV. The tops spread by 0.094 mV among themselves, so nearly all of the mesh's part is common to every unit. The row is `vdda_drop` in `signoff/idac8_array.toml`, a command bench that runs once, at tt.
+In the run of commit e9ab819 the worst drop from the pad to a resistor top is 0.661 mV, of which the feed takes 0.185 mV. The tops spread by 0.094 mV among themselves, so nearly all of the mesh's part is common to every unit. The row is `vdda_drop` in `signoff/idac8_array.toml`, a command bench that runs once, at tt.
 
 ## Coupling of the segment wires
 
-The extracted netlist of commit 143c05b gives these wire capacitances to the nineteen segment nodes (the devices' own junction and overlap capacitances come on top, in the models).
+The extracted netlist of the sign-off run of commit e9ab819 gives these wire capacitances to the nineteen segment nodes (the devices' own junction and overlap capacitances come on top, in the models).
 
 | Between the segment nodes and | In all | One unary segment |
 |---|---|---|
 | VDDA | 582 fF | 34 fF |
-| VBC | 150 fF | about 8 fF |
+| VBC | 151 fF | about 8 fF |
 | VBP | 38 fF | about 2 fF |
-| VSS | 1548 fF | about 81 fF |
+| VSS | 1547 fF | about 81 fF |
 
 Most of the VDDA part was the met2 tracks' fringe to the n-well below them, 995 fF in all before the li shields went in. At full scale, 582 fF carries about 0.18 uA of 1 MHz, 50 mV ripple into IOUT, in quadrature with VDDA. This adds to the capacitive share of the supply_ripple row, which the whole-circuit benches will show once they simulate this array.
 
