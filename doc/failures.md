@@ -21,7 +21,7 @@ Each note gives what failed, its cause and the fix.
 - **Switch drop.** A 20/0.35 switch dropped 45 to 56 mV in triode at 80 uA. The out and dump switches are 40/0.35, which drop 21 to 29 mV.
 - **Driver leakage.** Logic at L = 0.15 leaked 190 nA per cell at ff_hot. Every driver device is at L = 0.3 (0.15 to 0.6 nA per cell).
 - **Ripple through off gates.** An off switch holds its gate at VDDA, above its well (the segment node), so its accumulated gate capacitance couples supply ripple into the segment and on to IOUT. Antiphase dummy switches, first added to cancel gate kicks on the segment node, doubled that coupling, and full-scale ripple was 1.40 uA at tt. The dummies are gone and the test switch is 10/0.35, since it carries current only in test mode. Ripple is now 0.89 uA at tt. The segment node now takes larger kicks during a transition, which settling absorbs.
-- **Test path open one way.** With IOUT at 0.3 V, code 255 and the first segment selected, the tester holding ITEST at 0.9 V through 1 kOhm lifts the pin to 0.98 V at ff_hot. Every unselected test switch (10/0.35) had its drain on ITEST and its well on its segment node near 0.3 V, and those forward-biased junctions passed about 0.53 uA into the segment nodes and on to IOUT. Both itest rows read 0.107 LSB against 0.1 LSB (sign-off sim of commit d9abe98 at ff_hot, schematic). Each unary test path is now two 20/0.35 switches back to back, joined drain to drain, the first with its well on the segment node and the second with its well on ITEST, so the pair blocks in both directions and has the on-resistance of the old single switch. In an off path the inner node settles where the first switch's drain junction carries only the second switch's subthreshold leakage, 0.15 nA over the fourteen unselected segments at ff_hot. The itest rows now read 0.00011 LSB (IOUT) and 0.00003 LSB (leakage) at ff_hot, and 0.00054 LSB and 0.0000008 LSB at tt (sign-off sims of commit db9b568, schematic). The function testbench at ss_hot reads 0.070 LSB for test_read and 0.079 LSB for test_select, as before (sign-off sim of commit db9b568 at ss_hot, schematic).
+- **Test path open one way.** With IOUT at 0.3 V, code 255 and the first segment selected, the tester holding ITEST at 0.9 V through 1 kOhm lifts the pin to 0.98 V at ff_hot. Every unselected test switch (10/0.35) had its drain on ITEST and its well on its segment node near 0.3 V, and those forward-biased junctions passed about 0.53 uA into the segment nodes and on to IOUT. Both itest rows read 0.107 LSB against 0.1 LSB (sign-off sim of commit d9abe98 at ff_hot, schematic). Each unary test path is now two 20/0.35 switches back to back, joined drain to drain, the first with its well on the segment node and the second with its well on ITEST, so the pair blocks in both directions and has the on-resistance of the old single switch. In an off path the inner node settles where the first switch's drain junction carries only the second switch's subthreshold leakage, 0.15 nA over the fourteen unselected segments at ff_hot. The itest rows now read 0.00011 LSB (IOUT) and 0.00003 LSB (leakage) at ff_hot, and 0.00054 LSB and 0.0000008 LSB at tt (sign-off sims of commit db9b568, schematic), and at most 0.0034 LSB at ss_cold and ss_hot (sign-off sims of commit 9287811, schematic). Full-scale ripple at ss_hot with IOUT at 0.9 V reads 0.850 uA, against 0.848 uA with the single switch (sign-off sim of commit e9ab819 at ss_hot, schematic). The function testbench at ss_hot reads 0.070 LSB for test_read and 0.079 LSB for test_select, as before (sign-off sim of commit db9b568 at ss_hot, schematic).
 
 ## Holder
 
