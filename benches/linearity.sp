@@ -44,6 +44,11 @@ XBUFRESET BENCH 0 0 BENCH BENCH RST_N sky130_fd_sc_hd__buf_2
 
 XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 TEST_EN STROBE RST_N idac8
 
+* SOLVER
+* Tighten reltol from the default 1e-3, which lets the 1.27 mA output settle anywhere within
+* about 1.3 uA and left points solved by gmin stepping off their true solution.
+.options reltol=1e-5
+
 .control
 set num_threads=1
 save vout#branch code vdda xdut.xcore.xbias.ref_a_source

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corner with real loads. Each finding below gives the failing case, its severity, what we changed, and the run in this project that shows the fix. R1 to R11 are serious or fatal; R12 to R14 are minor. A second reading of the plan against the benches added S1 and S2.
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corner with real loads. Each finding below gives the failing case, its severity, what we changed, and the run in this project that shows the fix. R1 to R11 are serious or fatal; R12 to R14 are minor. A second reading of the plan against the benches added S1 and S2. The plan's second revision (gate rail, drivers apart from the drawn switches, layout of the core) was reviewed in the same way (V1 to V4), and a whole run of the first cut added three findings on the measurements (F1 to F3).
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,38 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - serious
      - In test mode, strobes 1 to 7 run at code 112 and 8 to 15 at code 240. ITEST must read 16 LSB and IOUT the code less the selected segment, and each segment's ITEST reading must match its own step at IOUT.
      - test_select and test_read rows
+   * - V1
+     - With IOUT at 0.3 V and the tester holding ITEST at 0.9 V through 1 kOhm, every off test switch had its p+ drain on ITEST and its n-well on a segment node near 0.3 V. With a segment selected the pin rose to 0.98 V, and the junctions passed current into the unselected segments and on to IOUT: 0.107 LSB at ff_hot, test mode on (sign-off sim of commit d9abe98, schematic).
+     - serious
+     - Each test path is two 20/0.35 switches back to back, the first with its well on the segment node and the second in one n-well on ITEST, so the path blocks whichever side is higher. The same case reads 0.0001 LSB at ff_hot (sign-off sim of commit db9b568, schematic).
+     - itest_iout_error and itest_leakage rows, IOUT at 0.3 V, ITEST at 0.6 V then 0.9 V, test mode off and on, every corner
+   * - V2
+     - A gate rail of 300 kOhm and 50 pF would recover only 12 % of a full-scale step's dip within one 2 us hold, and alternating 0 and 255 would pump it 0.35 to 0.5 V below VDDA.
+     - minor
+     - The rail is 40 kOhm of res_high_po and 85 pF of MOS capacitance to VSS (corner 40 to 53 kHz). Through alternating 0 and 255 the rail dips 54 to 62 mV per step and keeps 1.65 V at its lowest, while no segment node rises above 0.96 V, so every off switch stays off.
+     - function bench prints vgate_dip_mv, vgate_recovery_mv and vgate_rest_mv at every corner; supply_ripple row
+   * - V3
+     - A drop computed from the script's own strap widths passes a strap or via that was never drawn.
+     - minor
+     - The drop is read from the drawn VDDA net by Magic's resistance extraction, with the feed from the pad, and solved with every unit at 5 uA: 0.661 mV from the pad to the farthest resistor top (sign-off run of commit e9ab819, extracted). Leaving out every unit via4, or both met5 ring bars, still reads 0.70 and 0.67 mV, so the row catches only a large omission. The layout fault is therefore a swapped unit, which LVS catches.
+     - vdda_drop row in the drawn array's sign-off
+   * - V4
+     - The plan called the reference cell four units sunk by one copy of IREF, which would set full scale to 0.32 mA.
+     - serious as written
+     - The design has two units, each sunk by its own 5 uA copy, and the plan now says so.
+     - full_scale and supply_current rows
+   * - F1
+     - At ss_cold, mismatch sample 2, code 246 alone read 0.16 LSB high, because ngspice's default reltol of 1e-3 lets the 1.27 mA output settle anywhere within about 1.3 uA and the points solved by gmin stepping ended off their true solution.
+     - serious
+     - The linearity testbench runs at reltol 1e-5. The tolerance check is in doc/linearity.md.
+     - the same sample at reltol 1e-5 and 1e-6, recorded in doc/linearity.md
+   * - F2
+     - At ss_cold most linearity runs needed dynamic gmin stepping at dozens of sweep points and took 10 minutes or more, so the whole CI run took 88 minutes on a shared machine.
+     - serious
+     - See doc/linearity.md for the cause and what was done. The CI run time is recorded there.
+     - the whole CI run, timed
+   * - F3
+     - The full-scale ripple at ss_hot, 0.9 V was 1.10 uA at 50 degrees to VDDA, so capacitive paths (off switch gates held at VDDA) and in-phase paths (output conductance in the ripple trough, VBP tracking) both mattered.
+     - serious
+     - Each path was measured alone (doc/ripple.md). The switch drivers' output stages run on the quiet gate rail VGATE, which removed the largest path, and the VBP decoupling grew to 80 pF.
+     - supply_ripple and vbp_tracking rows on the extracted array

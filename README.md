@@ -1,28 +1,42 @@
 # IDAC8
 
-IDAC8 is an 8-bit current-steering DAC on SKY130 that sets the reference current of the LED driver in a pulse-oximetry wearable. It sources 0 to 1.275 mA in 5 uA steps into the driver's mirror input, which holds the output between 0.3 V and 0.9 V. Each 5 uA unit is a pfet_01v8_lvt whose source sits on a 60 kOhm res_high_po, so the resistor and not the threshold sets the match, and a pfet_01v8_lvt cascode. The array is segmented 4+4: fifteen unary segments of sixteen units and four binary segments of 1, 2, 4 and 8 units. PMOS switches steer each segment to IOUT, to a dump node held at the output's voltage, or (unary segments only) to the test pin ITEST.
+IDAC8 is an 8-bit current-steering DAC on SKY130 that sets the reference current of the LED driver in a pulse-oximetry wearable. It sources 0 to 1.275 mA in 5 uA steps into the driver's mirror input, which holds the output between 0.3 V and 0.9 V. Each 5 uA unit is a pfet_01v8_lvt whose source sits on a 60 kOhm res_high_po, so the resistor and not the threshold sets the match, and a pfet_01v8_lvt cascode. The array is segmented 4+4: fifteen unary segments of sixteen units and four binary segments of 1, 2, 4 and 8 units. PMOS switches steer each segment to IOUT, to a dump node held at the output's voltage, or (unary segments only) to the test pin ITEST. The array and its switches are drawn in Magic, and every whole-circuit bench simulates the extracted array.
 
 ## Block diagram
 
 ```
- IREF --> idac8_bias --VBP, VBC--> idac8_array: 255 idac8_unit in 19 segments
-             |                         |
-             +--VBN, VCN--> idac8_holder      idac8_switch (x15), idac8_switch_binary (x4)
-                              |   ^            |         |          |
-                              v   |            v         v          v
-                             DUMP <------------+        IOUT      ITEST
- CODE[7:0], TEST_EN, STROBE, RST_N --> idac8_logic (VDDD) --enables--> switch drivers (VDDA)
+ IREF --> idac8_bias --VBP, VBC--> idac8_array (drawn): 255 idac8_unit in 19 segments, dummy ring
+             |      \--VGATE--+                 |
+             +--VBN, VCN--> idac8_holder         idac8_switch (x15), idac8_switch_binary (x4)
+                              |   ^              |         |          |
+                              v   |              v         v          v
+                             DUMP <--------------+        IOUT      ITEST
+ CODE[7:0], TEST_EN, STROBE, RST_N --> idac8_logic (VDDD) --enables--> idac8_driver (x15),
+                                   idac8_driver_binary (x4) on VDDA and VGATE --53 gate lines--> switches
 ```
 
 | Block | View | Contents |
 |---|---|---|
 | idac8_unit | xschem, cells/ | degeneration resistor, source device and cascode of one 5 uA unit |
-| idac8_switch, idac8_switch_binary | xschem, cells/ | segment switches in a well tied to the segment node, low-crossing drivers on VDDA |
-| idac8_bias | xschem, cells/ | cascoded NMOS input mirror, reference cell, VBC generator, decoupling to VDDA |
+| idac8_switch, idac8_switch_binary | xschem, cells/ | out and dump switches in a well tied to the segment node; the unary cell adds a test path of two switches back to back |
+| idac8_driver, idac8_driver_binary | xschem, cells/ | low-crossing gate drivers, input stages on VDDA and output stages on the gate rail VGATE |
+| idac8_bias | xschem, cells/ | cascoded NMOS input mirror, reference cell, VBC generator, decoupling to VDDA, gate rail VGATE |
 | idac8_holder | xschem, cells/ | OTA and NMOS sink that hold DUMP at V(IOUT), keep-alive unit |
 | idac8_logic | SystemVerilog, logic/ | thermometer decoder, binary pass-through, test-segment counter |
-| idac8_array | SPICE written by netlist/array.tcl | 255 units, one instance each, and the 19 switch cells |
+| idac8_array | Magic Tcl, layout/idac8_array.tcl; SPICE written by netlist/array.tcl | the drawn core: 255 units, 69 dummies and the 19 switch cells |
+| idac8_drivers | SPICE written by netlist/drivers.tcl | the 19 drivers and the estimated load of every gate line |
 | idac8 | SPICE, netlist/idac8.spice | the top level |
+
+## Drawn array
+
+![The drawn array](doc/idac8_array.png)
+
+The array is 18 by 18 unit slots in one n-well, with the switch row along its left edge and a column of n-well on ITEST beside it. Each unary segment takes half of one row and the mirrored half of the row mirrored about the centre, and the binary segments stand in the two centre rows. doc/layout.md describes the floor plan, the wiring and the VDDA mesh.
+
+| Figure | Value | Run |
+|---|---|---|
+| area, `idac8_array.area_um2` | 144,299 um2 | sign-off run of signoff/idac8_array.toml, commit e9ab819 |
+| worst VDDA drop from the pad to a unit's resistor top | 0.661 mV | same run |
 
 ## Ports
 
@@ -89,9 +103,13 @@ The same run prints the figures that the plan's review asks for.
 
 | Command | What it does |
 |---|---|
+| `make netlists layout` | builds every netlist and the drawn array from source |
 | `make signoff` | builds every netlist from source and runs the sign-off on signoff/idac8.toml |
+| `signoff run signoff/idac8_array.toml` | signs off the drawn array alone: DRC, LVS, extraction, full scale and the VDDA drop |
 | `make test` | runs the tests of the measurement scripts, closing with `N passed, N failed` |
+| `make crossings` | runs the shortest testbenches at the range crossings outside CI (doc/crossings.md) |
+| `make gear` | runs the logic alone under both integration methods (doc/failures.md, Logic) |
 
 The project needs the `signoff` tool, which runs the benches at every corner and judges each figure against the specification's table. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list in signoff/pending, which CI prints.
 
-Other tools used: ngspice, xschem, Yosys with read_slang, Tcl, and the SKY130 kit under `$PDK_ROOT`.
+Other tools used: ngspice, xschem, Yosys with read_slang, Magic, Netgen, KLayout, Tcl, and the SKY130 kit under `$PDK_ROOT`.

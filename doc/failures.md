@@ -14,7 +14,7 @@ Each note gives what failed, its cause and the fix.
 - **Self-biased cascode shorted the pin.** Biasing the input cascode from IREF made IREF and VCN one net. A 2 kOhm poly resistor now separates them.
 - **VBP tracking.** The array's own ripple moves every MP source by the unit current times R, and that couples back onto VBP through about 29 pF of MP gate-source capacitance. Decoupling on VBP went up to 63 pF, the most that still lets VBP settle within 1 mV by 26 us at ss_cold.
 - **Mirror mismatch.** With 4/2 bottom devices in the input mirror, the IREF copy spread 2.5 % (one sigma) over the ten tt mismatch samples of a linearity run at commit 803bb5a, and full scale ranged from 1205 to 1321 uA. The bottom devices are now 16/8 at the same W/L. In the sign-off run of commit 1a5e324 the copy spreads 0.5 to 0.6 % at every corner, and full scale over the tt samples runs from 1256 to 1289 uA (schematic).
-- **VBP tracking at ss_hot.** With IOUT at 0.9 V, VBP's 1 MHz amplitude relative to VDDA reads 0.066 mV at ss_hot in the sign-off run of commit 1a5e324 (schematic), over the plan's 0.06 mV. The output ripple there is 1.10 uA, inside the specification's 1.25 uA. Still open, on the pending list.
+- **VBP tracking at ss_hot.** With IOUT at 0.9 V, VBP's 1 MHz amplitude relative to VDDA reads 0.066 mV at ss_hot in the sign-off run of commit 1a5e324 (schematic), over the plan's 0.06 mV. The output ripple there is 1.10 uA, inside the specification's 1.25 uA. See the notes under Ripple for what followed.
 
 ## Switches
 
@@ -40,7 +40,7 @@ Each note gives what failed, its cause and the fix.
 
 - **Off gates carried the supply ripple.** At full scale every dump and test switch is off with its gate at the driver's high level, which was VDDA, while its segment node stays at IOUT. Its gate capacitance put 0.35 uA in quadrature into IOUT, the largest single path of the 1.10 uA measured at ss_hot with IOUT at 0.9 V (path diagnostics on the sign-off sim of commit 1200640 at ss_hot, schematic). The drivers' output stages now run from the filtered gate rail VGATE, and that path is down to 0.014 uA (the same diagnostics on commit 1f8645b).
 - **VBP tracking at ss_hot.** With 63 pF of decoupling VBP read 0.066 mV against the plan's 0.06 mV with IOUT at 0.9 V. At 95 pF VBP settled so slowly after power-up that the function testbench read a code error of 0.46 LSB and a test-read error of 0.096 LSB at ss_cold (sign-off sim of commit 39a749f at ss_cold, schematic). At 80 pF VBP reads 0.055 mV at ss_hot (sign-off sim of commit 1f8645b at ss_hot, schematic), and the function testbench reads 0.16 LSB and 0.048 LSB at ss_cold (commit 1f8645b) and 0.21 LSB and 0.070 LSB at ss_hot (commit d9abe98), where the gate rail with 63 pF had read 0.071 LSB and 0.046 LSB. The first codes after power-up carry that error, since VBP settles more slowly with more decoupling.
-- **Test pin above IOUT at ff_hot.** With IOUT at 0.3 V, code 255, one segment selected and the tester holding ITEST at 0.9 V through 1 kOhm, the pin rises to 0.98 V and the drain junctions of the unselected test switches pass 0.53 uA (0.107 LSB) into their segment nodes and on to IOUT. Both itest rows miss their 0.1 LSB there (sign-off sim of commit d9abe98 at ff_hot, schematic). Test mode off reads 0.017 LSB. The fix the plan names is a test path that blocks both ways (two switches back to back, or one switch in a VDDA well), which lies in the switch cell. Still open.
+- **Test pin above IOUT at ff_hot.** With IOUT at 0.3 V, code 255, one segment selected and the tester holding ITEST at 0.9 V through 1 kOhm, the pin rises to 0.98 V and the drain junctions of the unselected test switches pass 0.53 uA (0.107 LSB) into their segment nodes and on to IOUT. Both itest rows miss their 0.1 LSB there (sign-off sim of commit d9abe98 at ff_hot, schematic). Test mode off reads 0.017 LSB. The test path now blocks both ways (see "Test path open one way" under Switches).
 - **Diagnostic decks without the kit's settings.** The first path diagnostics ran ngspice without the kit's spinit, so BSIM's nf and W compatibility mode was off, and the baseline read 1.08 uA where the sign-off sim of the same deck read 1.10 uA. The diagnostic script now copies the kit's spinit into each run folder and refuses a log without the compatibility mode.
 
 ## Testbenches
@@ -48,6 +48,8 @@ Each note gives what failed, its cause and the fix.
 - **Branch currents rang.** Under trapezoidal integration the current of a 0 V source feeding the 5 pF driver model rang from step to step, and settling read as 2000 ns. The settling, supply and ripple testbenches integrate with Gear.
 - **Counter under Gear.** With Gear integration the counter's flip-flops counted twice on some strobe edges, so test mode selected the wrong segment. The function testbench keeps trapezoidal integration and reads its currents across the load resistors, where no ringing appears. The cause is numerical, see the note under Logic.
 - **Slow linearity sweep.** In an interrupted sign-off run at commit 7d850c6, a linearity run with mismatch took 13 to 25 minutes, because gmin stepping ran at about 150 of the 256 sweep points. The cause is the simulator mode, not the circuit. Under HSPICE compatibility ngspice solves every sweep point from a cold start, and a cold start of the holder loop fails plain Newton iteration. The testbench leaves that mode before its sweep, so each point starts from the last one, and a tt run at commit 803bb5a took about 2 minutes, with the same currents to within 1e-14 A. At ss_cold and ss_hot some points still need gmin stepping, and a run takes about 8 minutes. The sweep also visits the codes so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order).
+- **False points in the linearity sweep.** At reltol 1e-3 the points that needed gmin stepping stopped off their true solution: VBP 24 mV high and code 0 at 6 uA in a reduced ss_cold deck, and code 246 alone 0.16 LSB high in the whole circuit at ss_cold, sample 2. The testbench now runs at reltol 1e-5 (doc/linearity.md).
+- **Gmin stepping at ss_cold.** The linearity sweep still needs gmin stepping at dozens of points at ss_cold. The cause is the drivers' hand-over inside one Newton solve, which pulls the segment node and the holder loop far from their solution (doc/linearity.md). No solver setting we tried removes it, and with the extracted array a sweep costs about 1.85 times the schematic's. Not mended.
 - **Readings across an edge.** The function testbench first averaged each code over a window that ended on the next code's edge, so a synthetic ideal DAC read 3 LSB off at code 0. Each reading now stops 20 ns ahead of the next edge, and a test runs the post script on a synthetic ideal run.
 - **Test-mode readings.** The strobe readings first ran past the point where the next strobe's code is set, which read the segments of code 240 under code 112. Readings now end half a strobe period after their strobe.
 
