@@ -20,8 +20,8 @@ T {second unit copy, same sizes as A} 840 -450 0 0 0.2 0.2 {}
 T {unit resistor} 540 -450 0 0 0.2 0.2 {}
 T {unit MP, 20/1.6 in two fingers} 540 -310 0 0 0.2 0.2 {}
 T {unit MC, drain on VBP closes the diode across the cascode} 540 -170 0 0 0.2 0.2 {}
-T {lvt PMOS held in inversion, 80 pF, so VBP follows VDDA within 0.06 mV at 1 MHz at ss_hot} 1140 -210 0 0 0.2 0.2 {}
-T {23 pF, since a larger one settles VBC after VBP for little ripple gain} 1140 -10 0 0 0.2 0.2 {}
+T {lvt PMOS held in inversion, 160 pF against the drawn array's 0.2 pF from VBP to quiet nodes, the most that still settles VBP by the function testbench's first code} 1140 -210 0 0 0.2 0.2 {}
+T {46 pF, which still settles VBC well ahead of VBP at power-up} 1140 -10 0 0 0.2 0.2 {}
 T {GATE RAIL} 1500 -320 0 0 0.3 0.3 {}
 T {about 40 kOhm, which with C_GATE keeps the rail corner below 55 kHz at res low} 1540 -210 0 0 0.2 0.2 {}
 T {about 85 pF in inversion, so one full-scale step dips the rail by about 25 mV and alternating steps by under 60 mV} 1540 -10 0 0 0.2 0.2 {}
@@ -298,7 +298,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -200 0 0 {name=C_VBP
 L=10
 W=10
 nf=1
-mult=111
+mult=222
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -315,7 +315,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=C_VBC
 L=10
 W=10
 nf=1
-mult=32
+mult=64
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
