@@ -47,7 +47,7 @@ set num_threads=1
 save iout itest vdda xdut.xcore.vgate
 
 * End of the schedule in benches/function_schedule.tcl
-tran 2n 114.5u 0 20n uic
+tran 2n 124.5u 0 20n uic
 
 * Read currents across the load resistors, because trapezoidal steps ring on the
 * branch current of a source that feeds a capacitor.

@@ -3,7 +3,7 @@
 namespace eval schedule {
   variable ramp_us 10.0      ;# VDDA and VDDD from 0 V
   variable reset_us 20.0     ;# RST_N released
-  variable first_us 65.0     ;# first code, after VBP has settled from power-up
+  variable first_us 75.0     ;# first code, after VBP has settled from power-up
   variable hold_us 2.0
   variable edge_ns 1.0
   variable read_us 0.2       ;# each reading averages the end of its hold
