@@ -28,13 +28,9 @@ build/logic/idac8_logic.spice: build/logic/idac8_logic.blif logic/spice.tcl
 	tclsh logic/spice.tcl $< $(KIT_CELLS) $@
 
 # ARRAY, DRIVERS AND STIMULUS
-build/netlist/idac8_array.spice: netlist/array.tcl
+build/netlist/idac8_array.spice build/netlist/idac8_drivers.spice &: netlist/array.tcl
 	@mkdir -p $(@D)
-	tclsh $< $@
-
-build/netlist/idac8_drivers.spice: netlist/drivers.tcl
-	@mkdir -p $(@D)
-	tclsh $< $@
+	tclsh $< build/netlist/idac8_array.spice build/netlist/idac8_drivers.spice
 
 build/benches/function_stimulus.spice: benches/function_stimulus.tcl benches/function_schedule.tcl
 	@mkdir -p $(@D)

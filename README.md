@@ -24,7 +24,7 @@ IDAC8 is an 8-bit current-steering DAC on SKY130 that sets the reference current
 | idac8_holder | xschem, cells/ | OTA and NMOS sink that hold DUMP at V(IOUT), keep-alive unit |
 | idac8_logic | SystemVerilog, logic/ | thermometer decoder, binary pass-through, test-segment counter |
 | idac8_array | Magic Tcl, layout/idac8_array.tcl; SPICE written by netlist/array.tcl | the drawn core: 255 units, 69 dummies and the 19 switch cells |
-| idac8_drivers | SPICE written by netlist/drivers.tcl | the 19 drivers and the estimated load of every gate line |
+| idac8_drivers | SPICE written by netlist/array.tcl | the 19 drivers and the estimated load of every gate line |
 | idac8 | SPICE, netlist/idac8.spice | the top level |
 
 ## Drawn array
