@@ -20,7 +20,7 @@ T {second unit copy, same sizes as A} 840 -450 0 0 0.2 0.2 {}
 T {unit resistor} 540 -450 0 0 0.2 0.2 {}
 T {unit MP, 20/1.6 in two fingers} 540 -310 0 0 0.2 0.2 {}
 T {unit MC, drain on VBP closes the diode across the cascode} 540 -170 0 0 0.2 0.2 {}
-T {lvt PMOS held in inversion, 160 pF against the drawn array's 0.2 pF from VBP to quiet nodes, the most that still settles VBP by the function testbench's first code} 1140 -210 0 0 0.2 0.2 {}
+T {lvt PMOS held in inversion, 160 pF against the drawn array's 0.2 pF from VBP to quiet nodes. More delays VBP's settling after power-up} 1140 -210 0 0 0.2 0.2 {}
 T {46 pF, which still settles VBC well ahead of VBP at power-up} 1140 -10 0 0 0.2 0.2 {}
 T {GATE RAIL} 1500 -320 0 0 0.3 0.3 {}
 T {about 40 kOhm, which with C_GATE keeps the rail corner below 55 kHz at res low} 1540 -210 0 0 0.2 0.2 {}

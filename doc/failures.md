@@ -41,6 +41,7 @@ Each note gives what failed, its cause and the fix.
 - **VBP tracking at ss_hot.** With 63 pF of decoupling VBP read 0.066 mV against the plan's 0.06 mV with IOUT at 0.9 V. At 95 pF VBP settled so slowly after power-up that the function testbench read a code error of 0.46 LSB and a test-read error of 0.096 LSB at ss_cold (sign-off sim of commit 39a749f at ss_cold, schematic). At 80 pF VBP reads 0.055 mV at ss_hot (sign-off sim of commit 1f8645b at ss_hot, schematic), and the function testbench reads 0.16 LSB and 0.048 LSB at ss_cold (commit 1f8645b) and 0.21 LSB and 0.070 LSB at ss_hot (commit d9abe98), where the gate rail with 63 pF had read 0.071 LSB and 0.046 LSB. The first codes after power-up carry that error, since VBP settles more slowly with more decoupling.
 - **Test pin above IOUT at ff_hot.** With IOUT at 0.3 V, code 255, one segment selected and the tester holding ITEST at 0.9 V through 1 kOhm, the pin rises to 0.98 V and the drain junctions of the unselected test switches pass 0.53 uA (0.107 LSB) into their segment nodes and on to IOUT. Both itest rows miss their 0.1 LSB there (sign-off sim of commit d9abe98 at ff_hot, schematic). Test mode off reads 0.017 LSB. The fix the plan names is a test path that blocks both ways (two switches back to back, or one switch in a VDDA well), which lies in the switch cell. Still open.
 - **Diagnostic decks without the kit's settings.** The first path diagnostics ran ngspice without the kit's spinit, so BSIM's nf and W compatibility mode was off, and the baseline read 1.08 uA where the sign-off sim of the same deck read 1.10 uA. The diagnostic script now copies the kit's spinit into each run folder and refuses a log without the compatibility mode.
+- **Ripple on the drawn array.** With the extracted array and 80 pF on VBP, the output ripple at ss_hot with IOUT at 0.9 V read 1.259 uA, over the specification's 1.25 uA, and VBP's tracking 0.170 mV (sign-off sim of commit f1e19f2 at ss_hot, extracted). At tt the same commit read 1.00 uA and 0.145 mV, at ss_cold 1.11 uA and 0.149 mV. The extraction puts about 200 fF from VBP to quiet nodes (163 fF to VSS, the MP gate edges' fringe, and 38 fF to the segment nodes) and 256 fF from VBC to VSS and the segment nodes, where the plan allows VBP 30 fF. The decoupling is now 160 pF on VBP and 46 pF on VBC, and the ripple at ss_hot and 0.9 V reads 1.064 uA (sign-off sim of commit 4bebd81 at ss_hot, extracted), 0.93 uA or less elsewhere. VBP then settles after power-up with a time constant of 9 us instead of 5 us, so the function testbench's first code moved from 30 us to 75 us (sign-off sims of commit 75fddf9 at ss_cold and ss_hot, extracted). VBP tracking is still over its 0.06 mV (Supply ripple, Extracted array).
 
 ## Testbenches
 

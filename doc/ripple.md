@@ -2,10 +2,11 @@
 
 A 50 mV ripple at 1 MHz on VDDA reaches IOUT at full scale by several paths. Capacitive paths put a current in quadrature with VDDA into the segment nodes, which the on out switches pass to IOUT. Resistive paths move the unit current itself, in phase with VDDA: VBP and VBC that lag VDDA, and the array's output conductance in the ripple trough. The specification allows 1.25 uA on the extracted array, and we hold the schematic to 0.85 uA so that extraction has some room.
 
-Two changes came out of the path measurements below.
+Three changes came out of the measurements below.
 
 - The switch drivers take their high level from a gate rail VGATE in idac8_bias. Before, an off dump or test switch held its gate at VDDA while its channel side (the segment node) stayed at IOUT, and its gate capacitance coupled the whole ripple into the segment. This was the largest single path.
-- VBP's decoupling to VDDA went from 63 pF to 80 pF.
+- VBP's decoupling to VDDA went from 63 pF to 80 pF on the schematic.
+- For the drawn array, VBP's decoupling went to 160 pF and VBC's from 23 pF to 46 pF, and the function testbench's first code moved from 30 us to 75 us.
 
 ## Gate rail
 
@@ -67,9 +68,58 @@ The 63 pF figures come from sign-off sims at ss_hot of an uncommitted working co
 
 At 95 pF the test-read figure comes within 4 % of its 0.1 LSB limit at ss_cold, so we keep 80 pF. The row is met there at the cost of some of the function testbench margin, which was 0.071 LSB of code error and is now 0.211 LSB against a 1 LSB limit.
 
+## Extracted array
+
+The drawn array adds capacitance from both bias lines to nodes that are quiet at 1 MHz. The extraction that the sign-off sim of commit f1e19f2 simulates gives the following.
+
+| Net | VSS | Segment nodes | The other bias | Unit nodes | VDDA |
+|---|---|---|---|---|---|
+| VBP | 163 fF | 38 fF | 190 fF | 759 fF | 1045 fF |
+| VBC | 105 fF | 151 fF | 190 fF | 188 fF | 877 fF |
+
+The unit nodes are the MP sources and drains, which follow VDDA and VBC. VBP's 163 fF to VSS is the fringe of the 255 MP gate edges, which Magic assigns to the substrate. With the segment nodes that makes about 200 fF from VBP to quiet nodes, where the plan allows 30 fF. VBP lags VDDA by roughly that capacitance over its decoupling, so at 80 pF the extracted array missed both rows at ss_hot.
+
+In the bias block the lever is the decoupling. Every row below is at ss_hot with IOUT at 0.9 V on the extracted array. The first row is the sign-off sim of commit f1e19f2. The others are copies of that run's deck with only the count of the decoupling devices changed, run by ngspice in the kit's compatibility mode, so they are diagnostics. The time constant is that of the full-scale current's approach to its final value after power-up, from copies of the same deck with VDDA, VDDD and the code buffers ramped from 0 V over 10 us.
+
+| C_VBP | C_VBC | vbp_tracking | Ripple | Power-up time constant | Full scale at 60 us, against its final value |
+|---|---|---|---|---|---|
+| 80 pF | 23 pF | 0.170 mV | 1.259 uA, 36 deg | 4.9 us | -0.002 LSB |
+| 160 pF | 23 pF | 0.093 mV | 1.109 uA, 42 deg | 9.0 us | -0.39 LSB |
+| 160 pF | 46 pF | 0.091 mV | 1.064 uA, 43 deg | not run | not run |
+| 160 pF | 69 pF | 0.090 mV | 1.048 uA, 43 deg | not run | not run |
+| 240 pF | 23 pF | 0.064 mV | 1.056 uA, 44 deg | 13 us | -2.9 LSB |
+| 320 pF | 23 pF | not run | not run | 17 us | -8.3 LSB |
+
+At ss_cold the same power-up copy with 160 pF and 46 pF reads -0.28 LSB at 60 us, a little faster than ss_hot.
+
+VBP settles with a time constant of the total capacitance on VBP over the conductance of the two reference units (about 45 kOhm, read from the 80 pF time constant), so the decoupling trades ripple against power-up time directly. We chose 160 pF on VBP and 46 pF on VBC. VBC settles from its own diode branch with less capacitance, and the ss_cold power-up copy with 46 pF on VBC still follows VBP's time constant.
+
+With the first code at 65 us every function row was met at ss_hot, but code 240 read 0.063 LSB higher at the end of the run than at its first reading 16 us after the first code, and the test-read figure reached 0.085 LSB. The first code is now at 75 us, about one time constant later, and the testbench runs to 124.5 us (about 12 minutes at the slow corners).
+
+| Corner | First code | Code error | Test read | Test select | Full-scale error | Run |
+|---|---|---|---|---|---|---|
+| ss_hot | 65 us | 0.059 LSB | 0.085 LSB | 0.083 LSB | 0.19 % | sign-off sim of commit 4bebd81, extracted |
+| ss_cold | 75 us | 0.066 LSB | 0.046 LSB | 0.074 LSB | 0.27 % | sign-off sim of commit 75fddf9, extracted |
+| ss_hot | 75 us | 0.071 LSB | 0.062 LSB | 0.083 LSB | 0.19 % | sign-off sim of commit 75fddf9, extracted |
+
+The largest code error is now code 112's own reading, not the first codes. IOUT still creeps up slowly after the first code (code 240 reads 0.040 LSB higher at 124 us than at 91 us at ss_hot, about 0.0015 LSB per us at full scale), and that creep is most of the test-read figure.
+
+vbp_tracking stays open. Even 240 pF leaves 0.064 mV, and 0.06 mV with some margin needs about 300 pF, whose 16 us time constant would push the first code past 110 us. The lasting fix lies in the drawn array, where VBP's capacitance to VSS and the segment nodes must come down toward the plan's 30 fF.
+
 ## Results at every corner
 
-Commits 1f8645b and d9abe98 (the latter changes only the itest testbench), schematic, one sign-off sim per corner and output voltage.
+On the extracted array with 160 pF on VBP and 46 pF on VBC, from sign-off sims of commits 4bebd81 and 75fddf9 (the same circuit), one per corner and output voltage:
+
+| Corner | Ripple, 0.9 V | Ripple, 0.3 V | vbp_tracking, 0.9 V | vbp_tracking, 0.3 V | Cascode margin, 0.9 V |
+|---|---|---|---|---|---|
+| tt | 0.827 uA, 47 deg | 0.695 uA, 51 deg | 0.077 mV | 0.072 mV | 215 mV |
+| ss_cold | 0.925 uA, 43 deg | 0.761 uA, 49 deg | 0.080 mV | 0.074 mV | 152 mV |
+| ss_hot | 1.064 uA, 43 deg | 0.714 uA, 54 deg | 0.091 mV | 0.075 mV | 60 mV |
+| ff_hot | 0.778 uA, 48 deg | 0.665 uA, 51 deg | 0.078 mV | 0.073 mV | 272 mV |
+
+supply_ripple is met everywhere, with 15 % to spare at ss_hot and 0.9 V. vbp_tracking misses its 0.06 mV at every corner.
+
+On the schematic, from commits 1f8645b and d9abe98 (the latter changes only the itest testbench), one sign-off sim per corner and output voltage.
 
 | Corner | Ripple, 0.9 V | Ripple, 0.3 V | vbp_tracking, 0.9 V | vbp_tracking, 0.3 V |
 |---|---|---|---|---|
