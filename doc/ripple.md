@@ -100,7 +100,9 @@ With the first code at 65 us every function row was met at ss_hot, but code 240 
 |---|---|---|---|---|---|---|
 | ss_hot | 65 us | 0.059 LSB | 0.085 LSB | 0.083 LSB | 0.19 % | sign-off sim of commit 4bebd81, extracted |
 | ss_cold | 75 us | 0.066 LSB | 0.046 LSB | 0.074 LSB | 0.27 % | sign-off sim of commit 75fddf9, extracted |
+| tt | 75 us | 0.062 LSB | 0.048 LSB | 0.071 LSB | 0.04 % | sign-off sim of commit 75fddf9, extracted |
 | ss_hot | 75 us | 0.071 LSB | 0.062 LSB | 0.083 LSB | 0.19 % | sign-off sim of commit 75fddf9, extracted |
+| ff_hot | 75 us | 0.057 LSB | 0.047 LSB | 0.066 LSB | 0.30 % | sign-off sim of commit 75fddf9, extracted |
 
 The largest code error is now code 112's own reading, not the first codes. IOUT still creeps up slowly after the first code (code 240 reads 0.040 LSB higher at 124 us than at 91 us at ss_hot, about 0.0015 LSB per us at full scale), and that creep is most of the test-read figure.
 
