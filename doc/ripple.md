@@ -94,7 +94,7 @@ At ss_cold the same power-up copy with 160 pF and 46 pF reads -0.28 LSB at 60 us
 
 VBP settles with a time constant of the total capacitance on VBP over the conductance of the two reference units (about 45 kOhm, read from the 80 pF time constant), so the decoupling trades ripple against power-up time directly. We chose 160 pF on VBP and 46 pF on VBC. VBC settles from its own diode branch with less capacitance, and the ss_cold power-up copy with 46 pF on VBC still follows VBP's time constant.
 
-With the first code at 65 us every function row was met at ss_hot, but code 240 read 0.063 LSB higher at the end of the run than at its first reading 16 us after the first code, and the test-read figure reached 0.085 LSB. The first code is now at 75 us, about one time constant later, and the testbench runs to 124.5 us (about 12 minutes at the slow corners).
+With the first code at 65 us every function row was met at ss_hot, but code 240 read 0.063 LSB higher at the end of the run than at its first reading 16 us after the first code, and the test-read figure reached 0.085 LSB. The first code is now at 75 us, about one time constant later, and the testbench runs to 124.5 us (12 to 13 minutes a corner on the extracted array).
 
 | Corner | First code | Code error | Test read | Test select | Full-scale error | Run |
 |---|---|---|---|---|---|---|
