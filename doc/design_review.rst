@@ -115,15 +115,15 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - F1
      - At ss_cold, mismatch sample 2, code 246 alone read 0.16 LSB high, because ngspice's default reltol of 1e-3 lets the 1.27 mA output settle anywhere within about 1.3 uA and the points solved by gmin stepping ended off their true solution.
      - serious
-     - The linearity testbench runs at reltol 1e-5. The tolerance check is in doc/linearity.md.
-     - the same sample at reltol 1e-5 and 1e-6, recorded in doc/linearity.md
+     - The linearity testbench runs at reltol 1e-5. At tt the same sample at 1e-6 moves no code by more than 2e-8 LSB; at ss_cold a run at 1e-6 does not converge without a transient operating point, so the check there is against 1e-4 (doc/linearity.md).
+     - the same sample at two tolerances, recorded in doc/linearity.md
    * - F2
      - At ss_cold most linearity runs needed dynamic gmin stepping at dozens of sweep points and took 10 minutes or more, so the whole CI run took 88 minutes on a shared machine.
      - serious
-     - See doc/linearity.md for the cause and what was done. The CI run time is recorded there.
-     - the whole CI run, timed
+     - Not mended. The cause is the drivers' hand-over inside one Newton solve, which throws the segment node and the holder loop far from their solution (doc/linearity.md). No solver setting tried removes it, and CI takes 50 minutes and 295 CPU-minutes on 8 cores. Open on the pending list.
+     - the whole CI run, timed (doc/linearity.md)
    * - F3
      - The full-scale ripple at ss_hot, 0.9 V was 1.10 uA at 50 degrees to VDDA, so capacitive paths (off switch gates held at VDDA) and in-phase paths (output conductance in the ripple trough, VBP tracking) both mattered.
      - serious
-     - Each path was measured alone (doc/ripple.md). The switch drivers' output stages run on the quiet gate rail VGATE, which removed the largest path, and the VBP decoupling grew to 80 pF.
+     - Each path was measured alone (doc/ripple.md). The switch drivers' output stages run on the quiet gate rail VGATE, which removed the largest path. The VBP decoupling grew to 160 pF for the drawn array's capacitance to quiet nodes, and VBP tracking is still open at 0.070 mV (doc/ripple.md).
      - supply_ripple and vbp_tracking rows on the extracted array

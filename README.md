@@ -55,49 +55,41 @@ The array is 18 by 18 unit slots in one n-well, with the switch row along its le
 
 ## Results
 
-Every figure below comes from one full sign-off run (`signoff run signoff/idac8.toml`) of commit 1a5e324, on the schematic netlists, with nothing extracted. Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and, where the row asks for it, over IOUT at 0.3 V and 0.9 V and ten fixed-seed mismatch samples.
+Every figure below comes from one full CI run of commit 4cdd251 (`signoff run` of both configurations, on a clean clone with an empty HOME). Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and, where the row asks for it, over IOUT at 0.3 V and 0.9 V and ten fixed-seed mismatch samples. The whole-circuit configuration (signoff/idac8.toml) simulates the array's schematic with the capacitance of its extraction on the array's ports; the drawn array's own configuration (signoff/idac8_array.toml) simulates the extraction.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.16 LSB | ss_cold, 0.9 V, sample 2 | met |
-| dnl_stretch | at most 0.25 LSB | 0.16 LSB | ss_cold, 0.9 V, sample 2 | met |
-| inl | at most 1 LSB | 0.078 LSB | ss_cold, 0.3 V | met |
-| full_scale | 1236.75 to 1313.25 uA | 1272.6 to 1279.9 uA | ss_cold 0.9 V, ff_hot 0.3 V | met |
-| supply_ripple | at most 1.25 uA | 1.10 uA | ss_hot, 0.9 V | met |
-| supply_current | at most 40 uA | 26.3 uA | tt | met |
-| settling | at most 500 ns | 10.9 ns | ss_hot | met |
-| stability | at least 45 deg | 59.7 deg | ff_hot, code 255, 0.3 V | met |
-| function_typical | at most 1 LSB | 0.059 LSB | tt | met |
-| function | at most 1 LSB | 0.071 LSB | ss_hot | met |
-| function_full_scale | at most 3 % | 0.25 % | ff_hot | met |
-| function_zero | at most 1 LSB | 1.3e-6 LSB | ff_hot | met |
-| test_read | at most 0.1 LSB | 0.047 LSB | ss_hot | met |
-| test_select | at most 1 LSB | 0.080 LSB | ss_hot | met |
-| dump_compliance | at least 0 V | 0.049 V | ss_hot | met |
-| vbp_tracking | at most 0.06 mV | 0.066 mV | ss_hot, 0.9 V | open |
-| cascode_margin | at least 50 mV | 59 mV | ss_hot, 0.9 V | met |
-| model_full_scale, model_midscale | | no model yet | | open |
-| logic_bench, logic_reset | | no logic bench yet | | open |
-| logic_setup_slack, logic_hold_slack, logic_violations | | no flow yet | | open |
-
-- Rows function_full_scale to cascode_margin are the project's own, set in signoff/idac8.toml from the plan and its review.
-- Every open row stands in signoff/pending with its reason.
-- The specification judges dnl and supply_ripple on the extracted array, which is not drawn yet, so those two figures are schematic figures too.
-
-The same run prints the figures that the plan's review asks for.
-
-| Finding | Figure | tt | ss_cold | ss_hot | ff_hot |
+| Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| R1 | VBP less its sink's compliance | 537 mV | 258 mV | 361 mV | 834 mV |
-| R1 | VBC less its sink's compliance | 398 mV | 144 mV | 210 mV | 669 mV |
-| R7 | IREF copy error of the input mirror | 0.005 % | -0.032 % | -0.011 % | 0.12 % |
-| R7 | full scale over the mismatch samples | 1256 to 1289 uA | 1252 to 1288 uA | 1256 to 1287 uA | 1261 to 1291 uA |
-| R6 | 255 to 0 settling time | 13.4 ns | 11.8 ns | 18.2 ns | 13.9 ns |
-| R6 | 255 to 128 settling time | 15.4 ns | 14.2 ns | 20.5 ns | 16.8 ns |
-| R6 | DUMP's peak below VDDA less 0.7 V | 110 mV | 50 mV | 49 mV | 218 mV |
-| R2, R3 | MC's VSD less Vdsat in the ripple trough, 0.9 V | 214 mV | 151 mV | 59 mV | 271 mV |
-| R4 | VBP's 1 MHz amplitude relative to VDDA, 0.9 V | 0.044 mV | 0.050 mV | 0.066 mV | 0.043 mV |
-| R5 | phase margin, code 255, 0.3 V | 65 deg | 73 deg | 63 deg | 60 deg |
+| dnl | at most 0.5 LSB | 0.075 LSB | ss_cold, 0.9 V, sample 9 | schematic array | met |
+| dnl_stretch | at most 0.25 LSB | 0.075 LSB | ss_cold, 0.9 V, sample 9 | schematic array | met |
+| inl | at most 1 LSB | 0.0018 LSB | ss_cold, 0.3 V | schematic array | met |
+| full_scale | 1236.75 to 1313.25 uA | 1272.6 to 1279.9 uA | ff_hot, 0.3 V | schematic array | met |
+| supply_ripple | at most 1.25 uA | 0.87 uA | ss_hot, 0.9 V | schematic array | met |
+| array_supply_ripple | at most 1.25 uA | 1.05 uA | ss_hot, 0.9 V | extracted array with the bias block | met |
+| supply_current | at most 40 uA | 26.3 uA | tt | schematic | met |
+| settling | at most 500 ns | 11.3 ns | ss_hot | schematic | met |
+| stability | at least 45 deg | 59.5 deg | ff_hot | schematic | met |
+| function_typical | at most 1 LSB | 0.056 LSB | tt | schematic | met |
+| function | at most 1 LSB | 0.066 LSB | ss_hot | schematic | met |
+| array_full_scale | 1236.75 to 1313.25 uA | 1271.3 to 1280.6 uA | ff_hot, 0.3 V | extracted array | met |
+| function_full_scale | at most 3 % | 0.25 % | ff_hot | schematic | met |
+| function_zero | at most 1 LSB | 3.1e-5 LSB | ff_hot | schematic | met |
+| test_read | at most 0.1 LSB | 0.044 LSB | ss_hot | schematic | met |
+| test_select | at most 1 LSB | 0.072 LSB | ss_hot | schematic | met |
+| itest_iout_error | at most 0.1 LSB | 0.0031 LSB | ss_hot | schematic | met |
+| itest_leakage | at most 0.1 LSB | 0.0031 LSB | ss_hot | schematic | met |
+| dump_compliance | at least 0 V | 0.051 V | ss_hot | schematic | met |
+| cascode_margin | at least 50 mV | 59 mV | ss_hot, 0.9 V | schematic | met |
+| vdda_drop | at most 1 mV | 0.661 mV | tt | drawn VDDA metal | met |
+| vbp_tracking | at most 0.06 mV | 0.070 mV | ss_hot, 0.9 V | schematic array | open |
+| array_vbp_tracking | at most 0.06 mV | 0.090 mV | ss_hot, 0.9 V | extracted array with the bias block | open |
+| model_full_scale, model_midscale | | no model yet | | | open |
+| logic_bench, logic_reset | | no logic bench yet | | | open |
+| logic_setup_slack, logic_hold_slack, logic_violations | | no flow yet | | | open |
+
+- Rows from function_full_scale down, and array_supply_ripple, array_vbp_tracking and vdda_drop, are the project's own, set in the two configurations from the plan and its review.
+- Every open row stands in signoff/pending with its reason.
+- The specification judges dnl and supply_ripple on the extracted array. The whole circuit was also run with the extracted array in place of the schematic, one testbench at one corner at a time (`signoff sim` of commits 4bebd81 and 75fddf9, extracted). Its full-scale ripple was at most 1.064 uA (ss_hot, 0.9 V) over all four corners and both outputs, and every function row passed at all four corners (doc/ripple.md). Its linearity sweep is not in CI because a run at ss_cold takes over 30 minutes (doc/linearity.md), so dnl is a schematic figure.
+- The CI run took 50 minutes on 8 cores and 295 CPU-minutes, over the aim of 30 minutes and 200 CPU-minutes (doc/linearity.md).
 
 ## Commands
 

@@ -11,7 +11,14 @@ The output is 1.27 mA at full scale, and one LSB is 5 uA, so a point must be sol
 
 The testbench therefore runs at reltol 1e-5. At tt this costs nothing: the sweep takes 9,851 Newton iterations at 1e-5 against 9,892 at 1e-3 (schematic array, nominal, IOUT 0.9 V).
 
-TOLERANCE_TABLE
+We checked the tolerance on mismatch sample 2 (seed 2), IOUT at 0.9 V, by rerunning the sign-off deck of that sample from the CI run of commit 4cdd251 with only reltol changed (schematic array).
+
+| Corner | Tolerances compared | Largest move of any code | Full scale | DNL | INL |
+|---|---|---|---|---|---|
+| tt | 1e-5 and 1e-6 | 2e-8 LSB | 1276.83 uA at both | 0.0401 LSB at both | 0.0923 LSB at both |
+SSCOLD_ROW
+
+At ss_cold a run at reltol 1e-6 falls back from gmin stepping to source stepping and then to ngspice's transient operating point at dozens of points, and the transient operating point starts from zero and stops after a fixed time, so it is no reference. We stopped that run after 48 minutes.
 
 ## Convergence
 
@@ -34,6 +41,17 @@ Changes to the solve that did not help at ss_cold:
 - the KLU solver, which fails at fewer points but whose gmin stepping then fails too and falls back to source stepping, which costs more;
 - half steps of the code bits, the reverse sweep order, every Gray row in the same direction, each code visited twice, gshunt 1e-12 and gmin 1e-10.
 
-The drawn array adds the dummy units and splits each device into its fingers, so a sweep of the extracted array costs about 1.85 times the schematic's: 3 min 43 s against 2 min at tt, nominal, IOUT 0.9 V (`signoff sim` of commit f1e19f2 with the extracted array, machine shared with other runs).
+The drawn array adds the dummy units and splits each device into its fingers, so a sweep of the extracted array costs about 1.85 times the schematic's: 3 min 43 s against 2 min at tt, nominal, IOUT 0.9 V (`signoff sim` of commit f1e19f2 with the extracted array, machine shared with other runs). At ss_cold a sweep of the extracted array with mismatch took more than 30 minutes and had not finished (sample 2 of the same commit's deck, reltol 1e-5, machine shared). The whole-circuit configuration therefore simulates the array's schematic, with the capacitance that the extraction gives between the array's ports, and the drawn array's own configuration runs the full-scale and ripple benches on the extraction. The extraction holds capacitance only, so in a DC sweep it differs from the schematic only by the dummies, which carry no current, the split of each device into its fingers, and the resistor's extracted length (59.03 um against 59 um).
 
-CI_TIME
+## CI time
+
+The CI run of commit 4cdd251, on a clean clone with an empty HOME, took 50 minutes on 8 cores and 295 CPU-minutes in all, over the aim of 30 minutes and 200 CPU-minutes. One more ngspice run shared the machine throughout. No linearity run in it needed source stepping or a transient operating point.
+
+| Corner | Linearity runs | Points needing gmin stepping, mean over its runs | Longest run |
+|---|---|---|---|
+| tt | 12 | 6 | 10.6 min |
+| ss_cold | 12 | 88 | 19.0 min |
+| ss_hot | 12 | 7 | 3.5 min |
+| ff_hot | 12 | 24 | 8.9 min |
+
+The run times are wall times with eight or nine runs sharing eight cores. SSCOLD_ALONE The other testbenches took at most 6 minutes a run (function, about 5.5 minutes at each corner), and the drawn array's own configuration ran beside them in about 8 minutes. The linearity sweep at ss_cold is what keeps CI over its aim, and it stays listed in signoff/pending.
