@@ -6,8 +6,8 @@ The linearity testbench solves all 256 codes as DC operating points of the whole
 
 The output is 1.27 mA at full scale, and one LSB is 5 uA, so a point must be solved far tighter than ngspice's default reltol of 1e-3. At that tolerance VBP is converged only to about 0.5 mV, which moves the 255 units by about 1.8 uA together, and a point that needs gmin stepping can stop well away from its true solution.
 
-- In a reduced deck at ss_cold (the binary segments alone, 16 codes, reltol 1e-3), the three points solved by gmin stepping read VBP 24 mV high, and code 0 read 6 uA instead of zero. The points solved directly agreed with each other to the last digit.
-- In the whole circuit, ss_cold, mismatch sample 2, code 246 alone read 0.16 LSB high at reltol 1e-3 and agreed with its neighbours at 1e-5.
+- In a reduced diagnostic deck of commit 1200640 at ss_cold (the binary segments alone, 16 codes, reltol 1e-3), the three points solved by gmin stepping read VBP 24 mV high, and code 0 read 6 uA instead of zero. The points solved directly agreed with each other to the last digit.
+- In the whole circuit of commit da734e9 at ss_cold, mismatch sample 2, code 246 alone read 0.16 LSB high at reltol 1e-3 and agreed with its neighbours at 1e-5 (plan review F1).
 
 The testbench therefore runs at reltol 1e-5. At tt this costs nothing: the sweep takes 9,851 Newton iterations at 1e-5 against 9,892 at 1e-3 (schematic array, nominal, IOUT 0.9 V).
 
@@ -16,9 +16,9 @@ We checked the tolerance on mismatch sample 2 (seed 2), IOUT at 0.9 V, by rerunn
 | Corner | Tolerances compared | Largest move of any code | Full scale | DNL | INL |
 |---|---|---|---|---|---|
 | tt | 1e-5 and 1e-6 | 2e-8 LSB | 1276.83 uA at both | 0.0401 LSB at both | 0.0923 LSB at both |
-SSCOLD_ROW
+| ss_cold | 1e-4 and 1e-5 | 4.8e-7 LSB | 1273.85 uA at both | 0.0404 LSB at both | 0.0944 LSB at both |
 
-At ss_cold a run at reltol 1e-6 falls back from gmin stepping to source stepping and then to ngspice's transient operating point at dozens of points, and the transient operating point starts from zero and stops after a fixed time, so it is no reference. We stopped that run after 48 minutes.
+At ss_cold a run at reltol 1e-6 falls back from gmin stepping to source stepping and then to ngspice's transient operating point at dozens of points, and the transient operating point starts from zero and stops after a fixed time, so it is no reference. We stopped that run after 48 minutes and compared 1e-4 with 1e-5 there instead.
 
 ## Convergence
 
@@ -54,4 +54,4 @@ The CI run of commit 4cdd251, on a clean clone with an empty HOME, took 50 minut
 | ss_hot | 12 | 7 | 3.5 min |
 | ff_hot | 12 | 24 | 8.9 min |
 
-The run times are wall times with eight or nine runs sharing eight cores. SSCOLD_ALONE The other testbenches took at most 6 minutes a run (function, about 5.5 minutes at each corner), and the drawn array's own configuration ran beside them in about 8 minutes. The linearity sweep at ss_cold is what keeps CI over its aim, and it stays listed in signoff/pending.
+The run times are wall times with eight or nine runs sharing eight cores. The same ss_cold run of sample 2 on a machine with only one other run took 8 min 2 s, needed gmin stepping at 92 points and gave the CI run's currents to the last digit. The other testbenches took at most 6 minutes a run (function, about 5.5 minutes at each corner), and the drawn array's own configuration ran beside them in about 8 minutes. The linearity sweep at ss_cold is what keeps CI over its aim, and it stays listed in signoff/pending.
