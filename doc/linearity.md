@@ -7,7 +7,7 @@ The linearity testbench solves all 256 codes as DC operating points of the whole
 The output is 1.27 mA at full scale, and one LSB is 5 uA, so a point must be solved far tighter than ngspice's default reltol of 1e-3. At that tolerance VBP is converged only to about 0.5 mV, which moves the 255 units by about 1.8 uA together, and a point that needs gmin stepping can stop well away from its true solution.
 
 - In a reduced diagnostic deck of commit 1200640 at ss_cold (the binary segments alone, 16 codes, reltol 1e-3), the three points solved by gmin stepping read VBP 24 mV high, and code 0 read 6 uA instead of zero. The points solved directly agreed with each other to the last digit.
-- In the whole circuit of commit da734e9 at ss_cold, mismatch sample 2, code 246 alone read 0.16 LSB high at reltol 1e-3 and agreed with its neighbours at 1e-5 (plan review F1).
+- In the whole circuit of commit da734e9 at ss_cold, mismatch sample 2, code 246 alone read 0.16 LSB high at reltol 1e-3 and agreed with its neighbours at 1e-5 (design review, F1).
 
 The testbench therefore runs at reltol 1e-5. At tt this costs nothing: the sweep takes 9,851 Newton iterations at 1e-5 against 9,892 at 1e-3 (schematic array, nominal, IOUT 0.9 V).
 
