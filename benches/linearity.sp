@@ -51,10 +51,10 @@ XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 
 .control
 set num_threads=1
-save vout#branch code vdda xdut.xcore.xbias.ref_a_source
-+ @m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]
+save vout#branch code vdda xdut.xcore.xanalog.xbias.ref_a_source
++ @m.xdut.xcore.xanalog.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xanalog.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xanalog.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xanalog.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xanalog.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xanalog.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]
 * STANDARD SWEEP MODE
 * Leave HSPICE compatibility before the sweep. In that mode ngspice solves every sweep point
 * from a cold start, and the holder loop then needs gmin stepping at nearly every point.
@@ -70,10 +70,10 @@ wrdata linearity.dat current code
 * code 255 sits at step 245 of the sweep order
 alter VSTEP dc=245
 op
-let vbp_compliance_mv = 1e3 * (@m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat])
-let vbc_compliance_mv = 1e3 * (@m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat])
-let mirror_copy_pct = 100 * ((@m.xdut.xcore.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]) / 10u - 1)
-let unit_resistance_kohm = 1e-3 * (v(vdda) - v(xdut.xcore.xbias.ref_a_source)) / @m.xdut.xcore.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id]
+let vbp_compliance_mv = 1e3 * (@m.xdut.xcore.xanalog.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xanalog.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat])
+let vbc_compliance_mv = 1e3 * (@m.xdut.xcore.xanalog.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xanalog.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat])
+let mirror_copy_pct = 100 * ((@m.xdut.xcore.xanalog.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xanalog.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]) / 10u - 1)
+let unit_resistance_kohm = 1e-3 * (v(vdda) - v(xdut.xcore.xanalog.xbias.ref_a_source)) / @m.xdut.xcore.xanalog.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id]
 echo "vbp_compliance_mv = $&vbp_compliance_mv"
 echo "vbc_compliance_mv = $&vbc_compliance_mv"
 echo "mirror_copy_pct = $&mirror_copy_pct"

@@ -47,11 +47,11 @@ XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 
 .control
 set num_threads=1
-save vout#branch vdda xdut.xcore.vbp xdut.xcore.xarray.xu0_0.drain xdut.xcore.xarray.segment_u0
-+ @m.xdut.xcore.xarray.xu0_0.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save vout#branch vdda xdut.xcore.xanalog.vbp xdut.xcore.xanalog.xarray.xu0_0.drain xdut.xcore.xanalog.xarray.segment_u0
++ @m.xdut.xcore.xanalog.xarray.xu0_0.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 2n 6u 0 5n
-let tracking = xdut.xcore.vbp - vdda
-let cascode_margin = xdut.xcore.xarray.xu0_0.drain - xdut.xcore.xarray.segment_u0 - abs(@m.xdut.xcore.xarray.xu0_0.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tracking = xdut.xcore.xanalog.vbp - vdda
+let cascode_margin = xdut.xcore.xanalog.xarray.xu0_0.drain - xdut.xcore.xanalog.xarray.segment_u0 - abs(@m.xdut.xcore.xanalog.xarray.xu0_0.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 wrdata ripple.dat vout#branch vdda tracking cascode_margin
 .endc
 

@@ -44,16 +44,16 @@ XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 .control
 set num_threads=1
 op
-let resistor_mv = 1e3 * (v(vdda) - v(xdut.xcore.xarray.xu0_0.source))
-let mp_vsd_mv = 1e3 * (v(xdut.xcore.xarray.xu0_0.source) - v(xdut.xcore.xarray.xu0_0.drain))
-let mp_vdsat_mv = 1e3 * abs(@m.xdut.xcore.xarray.xu0_0.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mc_vsd_mv = 1e3 * (v(xdut.xcore.xarray.xu0_0.drain) - v(xdut.xcore.xarray.segment_u0))
-let mc_vdsat_mv = 1e3 * abs(@m.xdut.xcore.xarray.xu0_0.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch_mv = 1e3 * (v(xdut.xcore.xarray.segment_u0) - v(iout))
+let resistor_mv = 1e3 * (v(vdda) - v(xdut.xcore.xanalog.xarray.xu0_0.source))
+let mp_vsd_mv = 1e3 * (v(xdut.xcore.xanalog.xarray.xu0_0.source) - v(xdut.xcore.xanalog.xarray.xu0_0.drain))
+let mp_vdsat_mv = 1e3 * abs(@m.xdut.xcore.xanalog.xarray.xu0_0.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mc_vsd_mv = 1e3 * (v(xdut.xcore.xanalog.xarray.xu0_0.drain) - v(xdut.xcore.xanalog.xarray.segment_u0))
+let mc_vdsat_mv = 1e3 * abs(@m.xdut.xcore.xanalog.xarray.xu0_0.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let switch_mv = 1e3 * (v(xdut.xcore.xanalog.xarray.segment_u0) - v(iout))
 let mp_margin_mv = mp_vsd_mv - mp_vdsat_mv
 let mc_margin_mv = mc_vsd_mv - mc_vdsat_mv
-let vbp_v = v(xdut.xcore.vbp)
-let vbc_v = v(xdut.xcore.vbc)
+let vbp_v = v(xdut.xcore.xanalog.vbp)
+let vbc_v = v(xdut.xcore.xanalog.vbc)
 let full_scale_ua = 1e6 * vout#branch
 echo "resistor_mv = $&resistor_mv"
 echo "mp_vsd_mv = $&mp_vsd_mv"

@@ -9,10 +9,6 @@ XCORE VDDA VDDD VSS IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CO
 * at a gate, where a series source leaves the operating point exactly as it is.
 .subckt idac8_core VDDA VDDD VSS IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 TEST_EN STROBE RST_N DUMP SENSE
 
-* bias and holder
-XBIAS VDDA VSS IREF VBP VBC VBN VCN VGATE idac8_bias
-XHOLDER VDDA VSS VBN VCN VBP VBC IOUT SENSE DUMP idac8_holder
-
 * segment logic on VDDD
 XLOGIC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 TEST_EN STROBE RST_N
 + UNARY_ON0 UNARY_ON1 UNARY_ON2 UNARY_ON3 UNARY_ON4 UNARY_ON5 UNARY_ON6 UNARY_ON7
@@ -33,6 +29,28 @@ XDRIVERS VDDA VGATE VSS
 + GATE_TEST_U0 GATE_TEST_U1 GATE_TEST_U2 GATE_TEST_U3 GATE_TEST_U4 GATE_TEST_U5 GATE_TEST_U6 GATE_TEST_U7 GATE_TEST_U8 GATE_TEST_U9 GATE_TEST_U10 GATE_TEST_U11 GATE_TEST_U12 GATE_TEST_U13 GATE_TEST_U14
 + GATE_OUT_B0 GATE_OUT_B1 GATE_OUT_B2 GATE_OUT_B3 GATE_DUMP_B0 GATE_DUMP_B1 GATE_DUMP_B2 GATE_DUMP_B3
 + idac8_drivers
+
+* bias, holder and array on VDDA
+XANALOG VDDA VSS IREF IOUT ITEST DUMP SENSE VGATE
++ GATE_OUT_U0 GATE_OUT_U1 GATE_OUT_U2 GATE_OUT_U3 GATE_OUT_U4 GATE_OUT_U5 GATE_OUT_U6 GATE_OUT_U7 GATE_OUT_U8 GATE_OUT_U9 GATE_OUT_U10 GATE_OUT_U11 GATE_OUT_U12 GATE_OUT_U13 GATE_OUT_U14
++ GATE_DUMP_U0 GATE_DUMP_U1 GATE_DUMP_U2 GATE_DUMP_U3 GATE_DUMP_U4 GATE_DUMP_U5 GATE_DUMP_U6 GATE_DUMP_U7 GATE_DUMP_U8 GATE_DUMP_U9 GATE_DUMP_U10 GATE_DUMP_U11 GATE_DUMP_U12 GATE_DUMP_U13 GATE_DUMP_U14
++ GATE_TEST_U0 GATE_TEST_U1 GATE_TEST_U2 GATE_TEST_U3 GATE_TEST_U4 GATE_TEST_U5 GATE_TEST_U6 GATE_TEST_U7 GATE_TEST_U8 GATE_TEST_U9 GATE_TEST_U10 GATE_TEST_U11 GATE_TEST_U12 GATE_TEST_U13 GATE_TEST_U14
++ GATE_OUT_B0 GATE_OUT_B1 GATE_OUT_B2 GATE_OUT_B3 GATE_DUMP_B0 GATE_DUMP_B1 GATE_DUMP_B2 GATE_DUMP_B3
++ idac8_analog
+.ends idac8_core
+
+* ANALOG CORE
+* Everything on VDDA that the switch gates steer. The linearity testbench drives this level
+* alone, with each gate line held at one of the drivers' two rails.
+.subckt idac8_analog VDDA VSS IREF IOUT ITEST DUMP SENSE VGATE
++ GATE_OUT_U0 GATE_OUT_U1 GATE_OUT_U2 GATE_OUT_U3 GATE_OUT_U4 GATE_OUT_U5 GATE_OUT_U6 GATE_OUT_U7 GATE_OUT_U8 GATE_OUT_U9 GATE_OUT_U10 GATE_OUT_U11 GATE_OUT_U12 GATE_OUT_U13 GATE_OUT_U14
++ GATE_DUMP_U0 GATE_DUMP_U1 GATE_DUMP_U2 GATE_DUMP_U3 GATE_DUMP_U4 GATE_DUMP_U5 GATE_DUMP_U6 GATE_DUMP_U7 GATE_DUMP_U8 GATE_DUMP_U9 GATE_DUMP_U10 GATE_DUMP_U11 GATE_DUMP_U12 GATE_DUMP_U13 GATE_DUMP_U14
++ GATE_TEST_U0 GATE_TEST_U1 GATE_TEST_U2 GATE_TEST_U3 GATE_TEST_U4 GATE_TEST_U5 GATE_TEST_U6 GATE_TEST_U7 GATE_TEST_U8 GATE_TEST_U9 GATE_TEST_U10 GATE_TEST_U11 GATE_TEST_U12 GATE_TEST_U13 GATE_TEST_U14
++ GATE_OUT_B0 GATE_OUT_B1 GATE_OUT_B2 GATE_OUT_B3 GATE_DUMP_B0 GATE_DUMP_B1 GATE_DUMP_B2 GATE_DUMP_B3
+
+* bias and holder
+XBIAS VDDA VSS IREF VBP VBC VBN VCN VGATE idac8_bias
+XHOLDER VDDA VSS VBN VCN VBP VBC IOUT SENSE DUMP idac8_holder
 
 * unit array and switches
 XARRAY VDDA VSS VBP VBC IOUT DUMP ITEST
@@ -62,4 +80,4 @@ CARRAY_IOUT IOUT VSS 29f
 CARRAY_DUMP DUMP VSS 28f
 CARRAY_DUMP_IOUT DUMP IOUT 41f
 CARRAY_ITEST ITEST VSS 320f
-.ends idac8_core
+.ends idac8_analog
