@@ -4,13 +4,9 @@ IDAC8 linearity, every code as an operating point with IOUT held at vout
 
 .include netlist/idac8.spice
 .include netlist/idac8_array.spice
-.include netlist/idac8_drivers.spice
-.include logic/idac8_logic.spice
 
 * SUPPLIES
 VDDA VDDA 0 {vdd}
-VDDD VDDD 0 {vddd}
-VBENCH BENCH 0 {vddd}
 
 * REFERENCE
 IREF 0 IREF 5u
@@ -23,26 +19,22 @@ RTEST ITEST TESTER 1k
 VTESTER TESTER 0 0.6
 CTEST ITEST 0 20p
 
-* CODE
-* One sweep step turns exactly one segment, which keeps each operating point a short
-* step from the last.
+* SWITCH GATES
+* Hold each gate line at one of its driver's two rails, VGATE for off and VSS for on, which
+* is all the drivers give in DC. Driven through the logic and the drivers, the sweep needs
+* gmin stepping at many points, because within one Newton solve the changing driver passes
+* through states that throw the segment node and the holder loop far off.
+* One sweep step turns exactly one segment, which keeps each operating point a short step
+* from the last.
 VSTEP STEP 0 0
 .include benches/linearity_codes.spice
-XBUF0 BIT0 0 0 BENCH BENCH CODE0 sky130_fd_sc_hd__buf_2
-XBUF1 BIT1 0 0 BENCH BENCH CODE1 sky130_fd_sc_hd__buf_2
-XBUF2 BIT2 0 0 BENCH BENCH CODE2 sky130_fd_sc_hd__buf_2
-XBUF3 BIT3 0 0 BENCH BENCH CODE3 sky130_fd_sc_hd__buf_2
-XBUF4 BIT4 0 0 BENCH BENCH CODE4 sky130_fd_sc_hd__buf_2
-XBUF5 BIT5 0 0 BENCH BENCH CODE5 sky130_fd_sc_hd__buf_2
-XBUF6 BIT6 0 0 BENCH BENCH CODE6 sky130_fd_sc_hd__buf_2
-XBUF7 BIT7 0 0 BENCH BENCH CODE7 sky130_fd_sc_hd__buf_2
 
-* CONTROLS
-XBUFTEST 0 0 0 BENCH BENCH TEST_EN sky130_fd_sc_hd__buf_2
-XBUFSTROBE 0 0 0 BENCH BENCH STROBE sky130_fd_sc_hd__buf_2
-XBUFRESET BENCH 0 0 BENCH BENCH RST_N sky130_fd_sc_hd__buf_2
-
-XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 TEST_EN STROBE RST_N idac8
+XDUT VDDA 0 IREF IOUT ITEST DUMP DUMP VGATE
++ GATE_OUT_U0 GATE_OUT_U1 GATE_OUT_U2 GATE_OUT_U3 GATE_OUT_U4 GATE_OUT_U5 GATE_OUT_U6 GATE_OUT_U7 GATE_OUT_U8 GATE_OUT_U9 GATE_OUT_U10 GATE_OUT_U11 GATE_OUT_U12 GATE_OUT_U13 GATE_OUT_U14
++ GATE_DUMP_U0 GATE_DUMP_U1 GATE_DUMP_U2 GATE_DUMP_U3 GATE_DUMP_U4 GATE_DUMP_U5 GATE_DUMP_U6 GATE_DUMP_U7 GATE_DUMP_U8 GATE_DUMP_U9 GATE_DUMP_U10 GATE_DUMP_U11 GATE_DUMP_U12 GATE_DUMP_U13 GATE_DUMP_U14
++ GATE_TEST_U0 GATE_TEST_U1 GATE_TEST_U2 GATE_TEST_U3 GATE_TEST_U4 GATE_TEST_U5 GATE_TEST_U6 GATE_TEST_U7 GATE_TEST_U8 GATE_TEST_U9 GATE_TEST_U10 GATE_TEST_U11 GATE_TEST_U12 GATE_TEST_U13 GATE_TEST_U14
++ GATE_OUT_B0 GATE_OUT_B1 GATE_OUT_B2 GATE_OUT_B3 GATE_DUMP_B0 GATE_DUMP_B1 GATE_DUMP_B2 GATE_DUMP_B3
++ idac8_analog
 
 * SOLVER
 * Tighten reltol from the default 1e-3, which lets the 1.27 mA output settle anywhere within
@@ -51,10 +43,10 @@ XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 
 .control
 set num_threads=1
-save vout#branch code vdda xdut.xcore.xanalog.xbias.ref_a_source
-+ @m.xdut.xcore.xanalog.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xanalog.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xanalog.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xanalog.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xanalog.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xanalog.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]
+save vout#branch code vdda xdut.xbias.ref_a_source
++ @m.xdut.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]
 * STANDARD SWEEP MODE
 * Leave HSPICE compatibility before the sweep. In that mode ngspice solves every sweep point
 * from a cold start, and the holder loop then needs gmin stepping at nearly every point.
@@ -70,10 +62,10 @@ wrdata linearity.dat current code
 * code 255 sits at step 245 of the sweep order
 alter VSTEP dc=245
 op
-let vbp_compliance_mv = 1e3 * (@m.xdut.xcore.xanalog.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xanalog.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat])
-let vbc_compliance_mv = 1e3 * (@m.xdut.xcore.xanalog.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xanalog.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat])
-let mirror_copy_pct = 100 * ((@m.xdut.xcore.xanalog.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xanalog.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]) / 10u - 1)
-let unit_resistance_kohm = 1e-3 * (v(vdda) - v(xdut.xcore.xanalog.xbias.ref_a_source)) / @m.xdut.xcore.xanalog.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id]
+let vbp_compliance_mv = 1e3 * (@m.xdut.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat])
+let vbc_compliance_mv = 1e3 * (@m.xdut.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat])
+let mirror_copy_pct = 100 * ((@m.xdut.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]) / 10u - 1)
+let unit_resistance_kohm = 1e-3 * (v(vdda) - v(xdut.xbias.ref_a_source)) / @m.xdut.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id]
 echo "vbp_compliance_mv = $&vbp_compliance_mv"
 echo "vbc_compliance_mv = $&vbc_compliance_mv"
 echo "mirror_copy_pct = $&mirror_copy_pct"

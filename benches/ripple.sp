@@ -6,6 +6,7 @@ IDAC8 output ripple at full scale for 50 mV at 1 MHz on VDDA
 .include netlist/idac8_array.spice
 .include netlist/idac8_drivers.spice
 .include logic/idac8_logic.spice
+.include build/spice/idac8_unit.spice
 
 * SUPPLIES
 VDDA VDDA 0 SIN({vdd} 50m 1MEG)
@@ -40,6 +41,14 @@ XBUFRESET BENCH 0 0 BENCH BENCH RST_N sky130_fd_sc_hd__buf_2
 
 XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 TEST_EN STROBE RST_N idac8
 
+* CASCODE REPLICA
+* The extracted array keeps no names for a unit's inner nodes, so the cascode margin is read
+* on a schematic unit whose gates and output follow the array's VBP, VBC and segment 0.
+EREPLICA_VBP REPLICA_VBP 0 xdut.xcore.xanalog.vbp 0 1
+EREPLICA_VBC REPLICA_VBC 0 xdut.xcore.xanalog.vbc 0 1
+EREPLICA_OUT REPLICA_OUT 0 xdut.xcore.xanalog.xarray.segment_u0 0 1
+XREPLICA VDDA REPLICA_VBP REPLICA_VBC REPLICA_OUT idac8_unit
+
 * Gear integration, because trapezoidal steps ring on the branch current of a source
 * that feeds a capacitor. The counter's flip-flops never clock in this testbench, and
 * they misbehave under Gear, so the function testbench keeps the default.
@@ -47,11 +56,11 @@ XDUT VDDA VDDD 0 IREF IOUT ITEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 
 .control
 set num_threads=1
-save vout#branch vdda xdut.xcore.xanalog.vbp xdut.xcore.xanalog.xarray.xu0_0.drain xdut.xcore.xanalog.xarray.segment_u0
-+ @m.xdut.xcore.xanalog.xarray.xu0_0.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save vout#branch vdda xdut.xcore.xanalog.vbp xreplica.drain replica_out
++ @m.xreplica.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 2n 6u 0 5n
 let tracking = xdut.xcore.xanalog.vbp - vdda
-let cascode_margin = xdut.xcore.xanalog.xarray.xu0_0.drain - xdut.xcore.xanalog.xarray.segment_u0 - abs(@m.xdut.xcore.xanalog.xarray.xu0_0.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cascode_margin = xreplica.drain - replica_out - abs(@m.xreplica.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 wrdata ripple.dat vout#branch vdda tracking cascode_margin
 .endc
 

@@ -66,18 +66,4 @@ CVBP_ROUTE VBP VDDA 15f
 CVBC_ROUTE VBC VDDA 15f
 CDUMP_ROUTE DUMP VSS 15f
 CIOUT_ROUTE IOUT VSS 30f
-
-* ARRAY WIRING
-* The drawn array's capacitance between its port nets, read from its extraction (sign-off
-* deck of commit 039a3a4). The whole-circuit testbenches simulate the array's schematic, so
-* these stand in for its wiring. The VBP to VSS part is the fringe of the 255 MP gate edges.
-CARRAY_VBP_VDDA VBP VDDA 1045f
-CARRAY_VBP_VSS VBP VSS 163f
-CARRAY_VBP_VBC VBP VBC 190f
-CARRAY_VBC_VDDA VBC VDDA 877f
-CARRAY_VBC_VSS VBC VSS 105f
-CARRAY_IOUT IOUT VSS 29f
-CARRAY_DUMP DUMP VSS 28f
-CARRAY_DUMP_IOUT DUMP IOUT 41f
-CARRAY_ITEST ITEST VSS 320f
 .ends idac8_analog
