@@ -6,7 +6,7 @@ CELLS := idac8_unit idac8_switch idac8_switch_binary idac8_driver idac8_driver_b
 CELL_NETLISTS := $(CELLS:%=build/spice/%.spice)
 GENERATED := build/logic/idac8_logic.spice build/netlist/idac8_array.spice build/netlist/idac8_drivers.spice build/benches/function_stimulus.spice build/benches/linearity_codes.spice
 
-.PHONY: all netlists layout vdda-drop update test signoff crossings gear clean
+.PHONY: all netlists layout vdda-drop update test signoff crossings gear logic-test flow clean
 
 all: netlists
 
@@ -26,6 +26,14 @@ build/logic/idac8_logic.blif: logic/idac8_logic.sv logic/synth.tcl
 
 build/logic/idac8_logic.spice: build/logic/idac8_logic.blif logic/spice.tcl
 	tclsh logic/spice.tcl $< $(KIT_CELLS) $@
+
+# The RTL testbench and reset test in Icarus; signoff runs it as the bench logic
+logic-test:
+	tclsh benches/logic.tcl
+
+# The stock OpenROAD flow on the logic in build/flow, and its timing at the slow and fast corners
+flow:
+	tclsh flow/run.tcl
 
 # ARRAY, DRIVERS AND STIMULUS
 build/netlist/idac8_array.spice build/netlist/idac8_drivers.spice &: netlist/array.tcl
