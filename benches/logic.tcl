@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches logic_log.tcl]
 
+# TOOLS AND RUN FOLDER
 foreach tool {iverilog vvp} {
   if {[auto_execok $tool] eq ""} {error "$tool is not on the PATH"}
 }
@@ -26,6 +27,8 @@ set channel [open [file join $folder vvp.log] w]
 puts $channel $output
 close $channel
 
+# FIGURES
+# The first twenty mismatches go to the log as well.
 foreach line [lrange [lsearch -all -inline -regexp [split $output "\n"] {^(mismatch|unknown)}] 0 19] {
   puts $line
 }

@@ -2,7 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build flow]
 
 # TOOLS
-foreach tool {make yosys openroad} {
+foreach tool {make yosys openroad klayout} {
   if {[auto_execok $tool] eq ""} {error "$tool is not on the PATH"}
 }
 foreach name {FLOW_HOME PDK_ROOT} {

@@ -28,8 +28,7 @@ module idac8_logic_tb;
   integer      seed;
 
   // EXPECTED OUTPUTS
-  // Written from the stated behaviour: CODE[7:4] segments on from the bottom, the selected segment
-  // taken off IOUT whatever the code, CODE[3:0] straight to the binary segments.
+  // The thermometer is a shifted mask here rather than the RTL's comparison.
   function automatic logic [14:0] expected_select(input int unsigned segment);
     return segment == 0 ? 15'd0 : 15'd1 << (segment - 1);
   endfunction
@@ -219,7 +218,6 @@ module idac8_logic_tb;
     reset_from_here(8'h7e, 1'b0);
 
     // RANDOM SEQUENCE
-    // A fixed seed, and each step one of: new code, strobe, test mode in or out, reset pulse.
     for (int step = 0; step < 4000; step++) begin
       case ($unsigned($random(seed)) % 8)
         0, 1, 2: set_code(8'($random(seed)));
