@@ -1,4 +1,4 @@
-source [file join $root benches logic_log.tcl]
+source [file join $root benches logic_sim.tcl]
 
 proc read_case {name} {
   global root
@@ -9,26 +9,26 @@ proc read_case {name} {
 }
 
 # BENCH OUTPUT
-case logic_log_pass {
-  expr {[logic_log::figures [read_case logic_pass.log]] eq {failures 0 reset_unknowns 0}}
+case logic_sim_pass {
+  expr {[logic_sim::figures [read_case logic_pass.log]] eq {failures 0 reset_unknowns 0}}
 }
 
-case logic_log_fail {
-  set figures [logic_log::figures [read_case logic_fail.log]]
+case logic_sim_fail {
+  set figures [logic_sim::figures [read_case logic_fail.log]]
   expr {[dict get $figures failures] == 3 && [dict get $figures reset_unknowns] == 15}
 }
 
-fails logic_log_unfinished {logic_log::figures [read_case logic_unfinished.log]} "no reset_unknowns*"
-fails logic_log_no_done {
-  logic_log::figures "checks = 5\nfailures = 0\nreset_unknowns = 0\n"
+fails logic_sim_unfinished {logic_sim::figures [read_case logic_unfinished.log]} "no reset_unknowns*"
+fails logic_sim_no_done {
+  logic_sim::figures "checks = 5\nfailures = 0\nreset_unknowns = 0\n"
 } "*did not finish*"
-fails logic_log_garbled {
-  logic_log::figures "checks = 5\nfailures = x\nreset_unknowns = 0\nlogic bench done\n"
+fails logic_sim_garbled {
+  logic_sim::figures "checks = 5\nfailures = x\nreset_unknowns = 0\nlogic bench done\n"
 } "failures is not a count*"
-fails logic_log_twice {
-  logic_log::figures "checks = 5\nfailures = 0\nfailures = 0\nreset_unknowns = 0\nlogic bench done\n"
+fails logic_sim_twice {
+  logic_sim::figures "checks = 5\nfailures = 0\nfailures = 0\nreset_unknowns = 0\nlogic bench done\n"
 } "failures printed twice"
-fails logic_log_no_checks {
-  logic_log::figures "checks = 0\nfailures = 0\nreset_unknowns = 0\nlogic bench done\n"
+fails logic_sim_no_checks {
+  logic_sim::figures "checks = 0\nfailures = 0\nreset_unknowns = 0\nlogic bench done\n"
 } "*made no check"
-fails logic_log_empty {logic_log::figures ""} "no checks*"
+fails logic_sim_empty {logic_sim::figures ""} "no checks*"
