@@ -64,12 +64,12 @@ The flow synthesises logic/idac8_logic.sv itself and routes that netlist (1_2_yo
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| logic_bench | at most 0 | 0 failures in about 11,800 checks | `signoff sim` of the bench logic, commit 960e071, RTL |
+| logic_bench | at most 0 | 0 failures in about 11,800 checks | `signoff sim` of the bench logic, commit 1742292, RTL |
 | logic_reset | at most 0 | 0 unknown output bits | same run |
-| logic_setup_slack | at least 0 ns | 17.71 ns (slow, CODE to unary_on against 20 ns), 19.23 ns at fast | `signoff sim` of the bench flow, commit 960e071, routed layout |
+| logic_setup_slack | at least 0 ns | 17.71 ns (slow, CODE to unary_on against 20 ns), 19.23 ns at fast | `signoff sim` of the bench flow, commit 1742292, routed layout |
 | logic_hold_slack | at least 0 ns | 0.228 ns (fast, removal of test_en), 0.540 ns at slow | same run |
 | logic_violations | at most 0 | 0 routing and 0 antenna | same run |
 
 The routed block has 103 cells besides taps and fill, 42 of them buffers placed by timing repair, and the flow reports 971 um2 of cell area, 28 % of the core. The flow's own final report gave a worst setup slack of 17.71 ns, equal to the slow corner's figure above.
 
-The fault thermometer_off_by_one (tests/faults/thermometer_off_by_one.patch) turns the thermometer's > into >=. The logic bench reads 10,716 failures with it, in a `signoff run --only faults` of a scratch copy of commit 960e071 whose configuration lists only this fault.
+The fault thermometer_off_by_one (tests/faults/thermometer_off_by_one.patch) turns the thermometer's > into >=. The logic bench reads 10,716 failures with it, in a `signoff run --only faults` of a scratch copy of commit 1742292 whose configuration lists only this fault.
