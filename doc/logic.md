@@ -52,7 +52,7 @@ flow/run.tcl (`make flow`, or the sign-off bench `flow` through benches/flow.tcl
 
 After the flow, flow/sta.tcl times the routed database with its SPEF once at each corner, with the SDC read again and the clock propagated. The setup and hold figures are the worst over the two corners, and recovery and removal count with them. Violations are the detailed router's count after its last pass plus the nets that `check_antennas` reports. A corner where `check_setup` finds an unconstrained or unclocked path fails the bench.
 
-The flow bench also runs the logic testbench in Icarus on the routed netlist (6_final.v) with the kit's functional cell models, which carry no delays. Any failure or unknown output there fails the bench. With two outputs of the routed netlist swapped by hand, that run read 1,254 failures.
+The flow bench also runs the logic testbench in Icarus on the routed netlist (6_final.v) with the kit's functional cell models, which carry no delays. Any failure or unknown output there fails the bench. A copy of the routed netlist of commit 3fe805c with two outputs swapped read 1,254 failures in that testbench.
 
 We keep the input delays at 0 ns, so a release of RST_N or TEST_EN at the same instant as a strobe is held to the removal check. The flow meets it by delaying the clear net, which sets the hold figure (test_en to the counter at the fast corner).
 
