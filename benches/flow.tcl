@@ -2,10 +2,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches flow_reports.tcl]
 source [file join $root benches logic_sim.tcl]
 
-# The flow runs in build/flow and checks its own tools first.
+# TOOLS
+# The flow checks its own, and Icarus is wanted after it.
 foreach tool {iverilog vvp} {
   if {[auto_execok $tool] eq ""} {error "$tool is not on the PATH"}
 }
+
+# FLOW
 if {[catch {exec tclsh [file join $root flow run.tcl] 2>@1} message]} {
   error "flow/run.tcl failed: $message"
 }
