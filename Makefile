@@ -6,7 +6,7 @@ CELLS := idac8_unit idac8_switch idac8_switch_binary idac8_driver idac8_driver_b
 CELL_NETLISTS := $(CELLS:%=build/spice/%.spice)
 GENERATED := build/logic/idac8_logic.spice build/netlist/idac8_array.spice build/netlist/idac8_drivers.spice build/benches/function_stimulus.spice build/benches/linearity_codes.spice
 
-.PHONY: all netlists layout vdda-drop update test signoff crossings gear clean
+.PHONY: all netlists layout vdda-drop update test signoff crossings gear plots clean
 
 all: netlists
 
@@ -85,6 +85,14 @@ crossings: netlists
 # The test counter on the logic alone under Gear and trapezoidal integration
 gear: netlists
 	tclsh crossings/gear.tcl
+
+# DATASHEET PLOTS
+# From the run folders of a sign-off run; the drawn array's run sits beside RUN unless ARRAY_RUN says otherwise
+RUN ?= build/signoff/idac8
+ARRAY_RUN ?= $(dir $(patsubst %/,%,$(RUN)))idac8_array
+
+plots:
+	tclsh doc/plots.tcl $(RUN) $(ARRAY_RUN)
 
 clean:
 	rm -rf build
