@@ -380,6 +380,73 @@ proc plots::ripple_plot {run array_run values array_values} {
   return [list $schematic $extracted]
 }
 
+# TABLE FIGURES
+# Figures that a post script prints as "name = value", one a line
+proc plots::read_post {path} {
+  if {![file readable $path]} {error "no post log $path"}
+  set channel [open $path]
+  set text [string trim [read $channel]]
+  close $channel
+  set figures [dict create]
+  foreach line [split $text "\n"] {
+    if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+      error "unparsed line in $path: $line"
+    }
+    dict set figures $name $value
+  }
+  if {[dict size $figures] == 0} {error "no figures in $path"}
+  return $figures
+}
+
+# A figure that sign-off records in a run's report, such as idac8_array.area_um2
+proc plots::report_figure {path name} {
+  if {![file readable $path]} {error "no report $path"}
+  set channel [open $path]
+  set text [read $channel]
+  close $channel
+  set pattern "\"[string map {. \\.} $name]\": (\[-+0-9.eE\]+)"
+  if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
+    error "no figure $name in $path"
+  }
+  return $value
+}
+
+# Least, tt and greatest of every row, as the characteristics table quotes them
+proc plots::row_summary {values} {
+  set lines {}
+  set rows {}
+  foreach entry $values {
+    if {[lindex $entry 0] ni $rows} {lappend rows [lindex $entry 0]}
+  }
+  foreach row $rows {
+    set entries [lsort -real -index 2 [entries $values $row]]
+    set least [lindex $entries 0]
+    set greatest [lindex $entries end]
+    set typical {}
+    foreach entry $entries {
+      if {[dict get [place [lindex $entry 1]] corner] eq "tt"} {lappend typical [lindex $entry 2]}
+    }
+    set typical [expr {[llength $typical] == 0 ? "none" : [llength $typical] == 1 ? $typical : "[lindex $typical 0] to [lindex $typical end]"}]
+    lappend lines [format "%s: least %g at %s, tt %s, greatest %g at %s (%s, %s)" $row \
+      [lindex $least 2] [lindex $least 1] $typical [lindex $greatest 2] [lindex $greatest 1] [lindex $greatest 3] [lindex $greatest 4]]
+  }
+  return $lines
+}
+
+# Bench outputs that no row judges, at every corner
+proc plots::post_summary {run bench names} {
+  variable corners
+  set lines {}
+  foreach name $names {
+    set readings {}
+    foreach corner $corners {
+      lappend readings "$corner [dict get [read_post [file join $run spec $bench $corner post.log]] $name]"
+    }
+    lappend lines "$bench.$name: [join $readings {, }]"
+  }
+  return $lines
+}
+
 # MAIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
   set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/idac8"}]
@@ -403,4 +470,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
   foreach entry [plots::ripple_plot $run $array_run $values $array_values] {
     puts "ripple: [lindex $entry 0] [lindex $entry 1], [lindex $entry 2] uA"
   }
+
+  puts "\nRows of $run"
+  foreach line [plots::row_summary $values] {puts $line}
+  puts "\nRows of $array_run"
+  foreach line [plots::row_summary $array_values] {puts $line}
+  puts "\nBench outputs"
+  foreach line [plots::post_summary $run settling settle_fall_ns] {puts $line}
+  foreach line [plots::post_summary $run itest selected_shift_lsb] {puts $line}
+  puts "idac8_array.area_um2: [plots::report_figure [file join $array_run report.json] idac8_array.area_um2]"
 }

@@ -9,23 +9,23 @@ file mkdir $plot_folder
 
 # VALUES TABLE
 case plots_values_read {
-  set values [plots::read_values [file join $plot_cases values.csv]]
+  set values [plots::read_values [file join $plot_cases plots_values.csv]]
   expr {[llength $values] == 7 && [lindex $values 4] eq {full_scale {tt vout=0.3} 1276.52 uA schematic}}
 }
 
-fails plots_values_missing {plots::read_values [file join $plot_cases no_such_values.csv]} "no values file*"
-fails plots_values_short_line {plots::read_values [file join $plot_cases values_short_line.csv]} "line of 4 fields*"
-fails plots_values_text {plots::read_values [file join $plot_cases values_text_value.csv]} "not a number*"
-fails plots_values_header {plots::read_values [file join $plot_cases values_no_header.csv]} "unexpected header*"
+fails plots_values_missing {plots::read_values [file join $plot_cases plots_absent.csv]} "no values file*"
+fails plots_values_short_line {plots::read_values [file join $plot_cases plots_values_short_line.csv]} "line of 4 fields*"
+fails plots_values_text {plots::read_values [file join $plot_cases plots_values_text_value.csv]} "not a number*"
+fails plots_values_header {plots::read_values [file join $plot_cases plots_values_no_header.csv]} "unexpected header*"
 
 case plots_entries_corner {
-  set values [plots::read_values [file join $plot_cases values.csv]]
+  set values [plots::read_values [file join $plot_cases plots_values.csv]]
   set found [plots::entries $values dnl ss_cold]
   expr {[llength $found] == 2 && [lindex $found 0 1] eq "ss_cold vout=0.9 sample 1"}
 }
 
 fails plots_entries_none {
-  plots::entries [plots::read_values [file join $plot_cases values.csv]] dnl ff_hot
+  plots::entries [plots::read_values [file join $plot_cases plots_values.csv]] dnl ff_hot
 } "row dnl has no entry at ff_hot"
 
 # Unequal values in both orders
@@ -140,3 +140,30 @@ fails plots_linearity_short {plots::linearity_errors {0 1e-6}} "*at least three*
 fails plots_columns_unequal {
   plots::write_columns [file join $plot_folder unequal.dat] {1 2 3} {1 2}
 } "columns of unequal length*"
+
+# POST LOGS AND REPORT
+case plots_post_read {
+  set figures [plots::read_post [file join $plot_cases plots_post.log]]
+  expr {[dict size $figures] == 4 && [dict get $figures settle_fall_ns] == 17.0426}
+}
+
+fails plots_post_garbled {plots::read_post [file join $plot_cases plots_post_garbled.log]} "unparsed line*settle_fall_ns: 17.0426"
+fails plots_post_missing {plots::read_post [file join $plot_cases plots_absent.log]} "no post log*"
+
+case plots_report_area {
+  expr {[plots::report_figure [file join $plot_cases plots_report.json] idac8_array.area_um2] == 144299.0175}
+}
+
+# The dot in the name is literal, so a look-alike name must not match
+fails plots_report_absent {
+  plots::report_figure [file join $plot_cases plots_report.json] idac8_array.area
+} "no figure idac8_array.area in*"
+fails plots_report_dot {
+  plots::report_figure [file join $plot_cases plots_report.json] idac8_arrayXarea_um2
+} "no figure*"
+
+case plots_row_summary {
+  set lines [plots::row_summary [plots::read_values [file join $plot_cases plots_values.csv]]]
+  expr {[lindex $lines 0] eq "dnl: least 0.044 at ss_cold vout=0.9 sample 2, tt 0.047 to 0.062, greatest 0.071 at ss_cold vout=0.9 sample 1 (LSB, schematic)"
+    && [llength $lines] == 3}
+}
