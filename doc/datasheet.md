@@ -77,7 +77,7 @@ A new CODE takes effect through the logic and the drivers without a clock. The c
 
 Every figure in this section comes from the CI run of commit 4cdd251 (`signoff run` of signoff/idac8.toml and signoff/idac8_array.toml on a clean clone). The Netlist column says whether a figure comes from the whole circuit with the array's schematic (schematic array), from the drawn array after extraction with the bias block (extracted array), or from the Verilog-A model. The whole circuit carries the extracted capacitance on the ports of the schematic array.
 
-Typical is the tt corner, taking the worse of the two output voltages and the worst mismatch sample where a row has them. Minimum and maximum are taken over the four corners, both output voltages and every mismatch sample that the row covers. Source names the sign-off row, or the bench output for figures that no row judges.
+Typical is the tt corner. Where a row covers both output voltages or has mismatch samples, the typical figure is the worst of them for an error and their range for a current. Minimum and maximum are taken over the four corners, both output voltages and every mismatch sample that the row covers. Source names the sign-off row, or the bench output for figures that no row judges.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Unit | Netlist | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -90,6 +90,7 @@ Typical is the tt corner, taking the worse of the two output voltages and the wo
 | DNL | ten mismatch samples, IOUT 0.9 V | | 0.0750 | 0.0755 | 0.5 | LSB | schematic array | dnl |
 | INL | nominal, IOUT 0.3 and 0.9 V | | 0.0014 | 0.0018 | 1 | LSB | schematic array | inl |
 | INL | ten mismatch samples, IOUT 0.9 V | | 0.174 | 0.177 | | LSB | schematic array | linearity bench |
+| Output compliance | specification rows met at both ends | 0.3 | | 0.9 | 0.3 to 0.9 | V | schematic array | rows at vout 0.3 and 0.9 |
 | Cascode margin | code 255, IOUT 0.9 V, VDDA 50 mV low | 59.2 | 214 | | at least 50 | mV | schematic array | cascode_margin |
 | Output ripple | code 255, 50 mV at 1 MHz on VDDA | | 0.625 | 0.866 | 1.25 | uA | schematic array | supply_ripple |
 | Output ripple | code 255, 50 mV at 1 MHz on VDDA | | 0.808 | 1.046 | 1.25 | uA | extracted array | array_supply_ripple |
@@ -103,8 +104,8 @@ Typical is the tt corner, taking the worse of the two output voltages and the wo
 | Zero-scale current | whole circuit from power-up | | 2.9e-5 | 3.1e-5 | 1 | LSB | schematic array | function_zero |
 | Test read | ITEST against the segment's step at IOUT | | 0.030 | 0.044 | 0.1 | LSB | schematic array | test_read |
 | Test select | ITEST against 16 LSB, IOUT against the code less 16 LSB | | 0.059 | 0.072 | 1 | LSB | schematic array | test_select |
-| IOUT shift from ITEST | ITEST from 0.6 V to 0.9 V, IOUT 0.3 V, code 255 | | 0.0009 | 0.0031 | 0.1 | LSB | schematic array | itest_iout_error |
-| ITEST leakage | unselected segments, ITEST 0.9 V, IOUT 0.3 V | | 0.0009 | 0.0031 | 0.1 | LSB | schematic array | itest_leakage |
+| IOUT shift from ITEST | ITEST from 0.6 V to 0.9 V, IOUT 0.3 V, code 255, test mode off and on | | 0.0009 | 0.0031 | 0.1 | LSB | schematic array | itest_iout_error |
+| ITEST leakage | unselected segments, ITEST 0.9 V, IOUT 0.3 V, test mode off and on | | 0.0009 | 0.0031 | 0.1 | LSB | schematic array | itest_leakage |
 | Selected segment shift | ITEST from 0.6 V to 0.9 V | -0.048 | -0.018 | -0.016 | | LSB | schematic array | itest bench, selected_shift_lsb |
 | Model full scale | against the transistors | | pending | | 1 | % | model | model_full_scale |
 | Model midscale | against the transistors | | pending | | 1 | % | model | model_midscale |
@@ -115,7 +116,7 @@ Typical is the tt corner, taking the worse of the two output voltages and the wo
 - Resolution is the design's. The LSB is the full-scale row's figure over 255.
 - The mismatch figures (DNL, and the INL and full scale of the samples) come from ten fixed-seed samples at each corner. One seed gives nearly the same pattern at every corner.
 - INL of the nominal runs stays below 0.002 LSB, so the INL of the samples is set by mismatch. The 0.177 LSB is the bow of sample 6, and the worst DNL sits at the unary transitions.
-- The cascode margin is the cascode's VSD less its Vdsat in the trough of the 50 mV ripple. It is the figure that bounds the output compliance at 0.9 V.
+- The cascode margin is the cascode's VSD less its Vdsat in the trough of the 50 mV ripple, and it bounds the output compliance at 0.9 V. At the crossing of the fast process, 85 C and VDDA 1.71 V with high resistors it falls well below that (doc/crossings.md), and the 50 kOhm unit resistor that would restore it is not made yet.
 - The specification judges DNL and output ripple on the extracted array. The output ripple of the extracted array is in the table. Its linearity sweep takes over 30 minutes a run at ss_cold and is not in CI, so DNL is a schematic figure (doc/linearity.md).
 - The Verilog-A model and its characterisation bench are not built yet. The model rows are pending until the model bench fills them.
 - The area is that of the drawn array and its switch row. The bias block, holder, drivers and logic are not drawn yet.
@@ -123,7 +124,7 @@ Typical is the tt corner, taking the worse of the two output voltages and the wo
 
 ## Typical curves
 
-The curves are drawn by `make plots RUN=build/signoff/idac8` from the same CI run as the table (doc/plots.tcl). Each names its corner, output voltage and mismatch sample.
+The curves are drawn by `make plots RUN=build/signoff/idac8` from the same CI run as the table (doc/plots.tcl, which needs gnuplot). Each names its corner, output voltage and mismatch sample. The same command prints every figure of the characteristics table from that run, so the table can follow a new run.
 
 ![DNL and INL against code](datasheet_linearity.png)
 
@@ -169,7 +170,7 @@ Before the sequence the supplies must have been up for the power-up time above. 
 
 At code 112 segments U0 to U6 are on and the rest are off, and at code 240 all fifteen are on, so every selected segment was on before its edge. In the testbench CODE changes half a strobe period before an edge, TEST_EN rises 0.2 us after CODE is set to 112 and 0.3 us before the first edge, and the edges come 1 us apart with STROBE high for 50 ns. TEST_EN low or RST_N low clears the selection at once, without an edge.
 
-Each reading averages ITEST and IOUT from 280 ns to 480 ns after the rising edge. With 1 kOhm and 20 pF on the pin the reading settles with a time constant of 20 ns, so a shorter wait is possible but has not been characterised. A tester that reads only some segments may step past the others at the full strobe rate, and must then wait as above before each reading.
+Each reading averages ITEST and IOUT from 280 ns to 480 ns after the rising edge. The pin's own time constant is 20 ns (1 kOhm with 20 pF), so a shorter wait may do, but it has not been characterised. A tester that reads only some segments may step past the others at the full strobe rate, and must then wait as above before each reading.
 
 ### Limits
 
