@@ -115,8 +115,8 @@ Typical is the tt corner. Where a row covers both output voltages or has mismatc
 
 - Resolution is the design's. The LSB is the full-scale row's figure over 255.
 - The mismatch figures (DNL, and the INL and full scale of the samples) come from ten fixed-seed samples at each corner. One seed gives nearly the same pattern at every corner.
-- INL of the nominal runs stays below 0.002 LSB, so the INL of the samples is set by mismatch. The 0.177 LSB is the bow of sample 6, and the worst DNL sits at the unary transitions.
-- The cascode margin is the cascode's VSD less its Vdsat in the trough of the 50 mV ripple, and it bounds the output compliance at 0.9 V. At the crossing of the fast process, 85 C and VDDA 1.71 V with high resistors it falls well below that (doc/crossings.md), and the 50 kOhm unit resistor that would restore it is not made yet.
+- INL of the nominal runs stays below 0.002 LSB, so the INL of the samples is set by mismatch. The largest INL of a sample is the bow of sample 6, and the worst DNL sits at the unary transitions.
+- The cascode margin is the cascode's VSD less its Vdsat in the trough of the 50 mV ripple, and it bounds the output compliance at 0.9 V. At the crossing of the fast process, 85 C and VDDA 1.71 V with high resistors it falls well below its 50 mV (doc/crossings.md), and the 50 kOhm unit resistor that would restore it is not made yet.
 - The specification judges DNL and output ripple on the extracted array. The output ripple of the extracted array is in the table. Its linearity sweep takes over 30 minutes a run at ss_cold and is not in CI, so DNL is a schematic figure (doc/linearity.md).
 - The Verilog-A model and its characterisation bench are not built yet. The model rows are pending until the model bench fills them.
 - The area is that of the drawn array and its switch row. The bias block, holder, drivers and logic are not drawn yet.
