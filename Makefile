@@ -6,11 +6,11 @@ CELLS := idac8_unit idac8_switch idac8_switch_binary idac8_driver idac8_driver_b
 CELL_NETLISTS := $(CELLS:%=build/spice/%.spice)
 GENERATED := build/logic/idac8_logic.spice build/netlist/idac8_array.spice build/netlist/idac8_drivers.spice build/benches/function_stimulus.spice build/benches/linearity_codes.spice
 
-.PHONY: all netlists layout vdda-drop update test signoff crossings gear clean
+.PHONY: all netlists layout vdda-drop update test signoff crossings gear record clean
 
 all: netlists
 
-netlists: $(CELL_NETLISTS) $(GENERATED)
+netlists: $(CELL_NETLISTS) $(GENERATED) build/model/idac8.osdi
 
 # LEAF CELLS
 # xschem needs its own folder in HOME, and memory undo when several run at once.
@@ -39,6 +39,11 @@ build/benches/function_stimulus.spice: benches/function_stimulus.tcl benches/fun
 build/benches/linearity_codes.spice: benches/linearity_codes.tcl
 	@mkdir -p $(@D)
 	tclsh $< $@
+
+# MODEL
+build/model/idac8.osdi: model/idac8.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # DRAWN ARRAY
 # Magic runs with HOME in the build folder, which it needs writable. The LVS schematic is the
@@ -85,6 +90,17 @@ crossings: netlists
 # The test counter on the logic alone under Gear and trapezoidal integration
 gear: netlists
 	tclsh crossings/gear.tcl
+
+# The model over 1,000 fixed-seed mismatch sets, with its parameters from the model testbench at tt.
+# The plot takes matplotlib from a virtual environment of its own.
+RECORD_PYTHON := build/record/venv/bin/python
+
+$(RECORD_PYTHON):
+	python3 -m venv build/record/venv
+	$(RECORD_PYTHON) -m pip install --quiet matplotlib==3.11.2
+
+record: netlists $(RECORD_PYTHON)
+	RECORD_PYTHON=$(RECORD_PYTHON) tclsh model/record.tcl
 
 clean:
 	rm -rf build
