@@ -198,7 +198,7 @@ proc record::main {} {
   append section "The model ran $sets mismatch sets at tt with IOUT at $output V (`make record` at commit $commit, model). "
   append section [format "Each segment's offset is drawn from the unit spread of %.3f %% that the model testbench measured over 255 units at tt, and the seed is %d. " [dict get $tt unit_sigma_pct] $seed]
   append section "Each figure below is the largest magnitude over all codes in one set, endpoint fit.\n\n"
-  append section "| Figure | Median | 99th percentile | Worst | Most frequent worst code | Yield at 0.5 LSB | Yield at 0.25 LSB |\n"
+  append section "| Figure | Median (LSB) | 99th percentile (LSB) | Worst (LSB) | Most frequent worst code | Yield at 0.5 LSB | Yield at 0.25 LSB |\n"
   append section "|---|---|---|---|---|---|---|\n"
   append section "[join $rows \n]\n\n"
   append section {![Largest DNL and INL of each mismatch set](model_linearity.png)}
