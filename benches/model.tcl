@@ -5,6 +5,7 @@ namespace eval model {
   variable characterised_output 0.6
   variable outputs {0.3 0.9}
   variable reference_current 5e-6
+  variable reference_shunt 1e9
 }
 
 # READING NGSPICE
@@ -98,9 +99,10 @@ proc model::gates {code rail} {
 
 proc model::reference {suffix} {
   variable reference_current
+  variable reference_shunt
   return [list \
     "IREF_$suffix 0 IREF_$suffix $reference_current" \
-    "RREF_$suffix IREF_$suffix 0 1G" \
+    "RREF_$suffix IREF_$suffix 0 $reference_shunt" \
     "CREF_$suffix IREF_$suffix 0 1p"]
 }
 
@@ -179,9 +181,14 @@ proc model::blocks {folder} {
   lappend lines ".endc"
 
   set figures [figures [run $folder model_blocks $lines] $names]
+  # The pin takes the source's current less what the bench's own shunt draws
+  variable reference_current
+  variable reference_shunt
+  set reference_voltage [dict get $figures reference_voltage]
   set result [dict create \
     unit_current [expr {[dict get $figures array_current] / 255.0}] \
-    reference_voltage [dict get $figures reference_voltage]]
+    reference_current [expr {$reference_current - $reference_voltage / $reference_shunt}] \
+    reference_voltage $reference_voltage]
   lassign $outputs low high
   foreach segment $segments {
     set key [string tolower $segment]
@@ -274,14 +281,13 @@ proc model::main {} {
   global env
   variable outputs
   variable characterised_output
-  variable reference_current
   set folder $env(SIGNOFF_DIR)
 
   set blocks [blocks $folder]
   set units [units $folder]
   set parameters [dict create \
     unit_current [dict get $blocks unit_current] \
-    reference_current $reference_current \
+    reference_current [dict get $blocks reference_current] \
     reference_voltage [dict get $blocks reference_voltage] \
     characterised_output $characterised_output \
     conductance_unary [dict get $blocks conductance_u]]
@@ -293,7 +299,8 @@ proc model::main {} {
   puts [format "unit_current_ua = %.6g" [expr {1e6 * [dict get $parameters unit_current]}]]
   puts [format "unit_sigma_pct = %.4g" [expr {100 * [dict get $units sigma]}]]
   puts [format "unit_mean_ua = %.6g" [expr {1e6 * [dict get $units mean]}]]
-  puts [format "reference_voltage_v = %.4g" [dict get $parameters reference_voltage]]
+  puts [format "reference_current_ua = %.6g" [expr {1e6 * [dict get $parameters reference_current]}]]
+  puts [format "reference_voltage_v = %.6g" [dict get $parameters reference_voltage]]
   foreach segment {unary b0 b1 b2 b3} {
     puts [format "conductance_${segment}_ns = %.4g" [expr {1e9 * [dict get $parameters conductance_$segment]}]]
   }

@@ -97,8 +97,8 @@ proc record::deck {osdi parameters sets first} {
   foreach offsets $sets {
     set values {}
     dict for {name value} $offsets {lappend values $name=$value}
-    lappend lines "" "IREF$index 0 IREF$index 5u"
-    lappend lines "XSET$index VDDA VDDD 0 IREF$index IOUT$index TESTER BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 0 0 VDDD idac8 $settings $values"
+    lappend lines "" {*}[model::reference $index]
+    lappend lines "XSET$index VDDA VDDD 0 IREF_$index IOUT$index TESTER BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 0 0 VDDD idac8 $settings $values"
     lappend lines "VSENSE$index IOUT$index OUTPUT 0"
     lappend vectors vsense$index#branch
     incr index
@@ -148,13 +148,13 @@ proc record::main {} {
   set channel [open [file join $run spec model tt command.log]]
   set text [read $channel]
   close $channel
-  set names {unit_current_ua unit_sigma_pct reference_voltage_v conductance_unary_ns conductance_b0_ns conductance_b1_ns conductance_b2_ns conductance_b3_ns}
+  set names {unit_current_ua unit_sigma_pct reference_current_ua reference_voltage_v conductance_unary_ns conductance_b0_ns conductance_b1_ns conductance_b2_ns conductance_b3_ns}
   set tt [model::figures $text $names]
   set unit_current [expr {1e-6 * [dict get $tt unit_current_ua]}]
   set sigma [expr {0.01 * [dict get $tt unit_sigma_pct]}]
   set parameters [dict create \
     unit_current $unit_current \
-    reference_current 5e-6 \
+    reference_current [expr {1e-6 * [dict get $tt reference_current_ua]}] \
     reference_voltage [dict get $tt reference_voltage_v] \
     characterised_output $model::characterised_output \
     conductance_unary [expr {1e-9 * [dict get $tt conductance_unary_ns]}]]
