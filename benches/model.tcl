@@ -311,8 +311,8 @@ proc model::main {} {
     foreach code {255 128} {
       set name current_${code}_$label
       set error [error_pct [dict get $behaviour $name] [dict get $transistors $name]]
-      puts [format "model_${code}_${label}_ua = %.6g" [expr {1e6 * [dict get $behaviour $name]}]]
-      puts [format "transistors_${code}_${label}_ua = %.6g" [expr {1e6 * [dict get $transistors $name]}]]
+      puts [format "model_${code}_${label}_ua = %.7g" [expr {1e6 * [dict get $behaviour $name]}]]
+      puts [format "transistors_${code}_${label}_ua = %.7g" [expr {1e6 * [dict get $transistors $name]}]]
       if {$error > [dict get $worst $code]} {dict set worst $code $error}
     }
   }
