@@ -18,7 +18,7 @@ proc model::check_log {text} {
   }
 }
 
-# Values echoed as "name = number", exactly once each. Any name missing, repeated or not a
+# Values printed as "name = number", exactly once each. Any name missing, repeated or not a
 # number fails, since a failed measure leaves a stale or empty value behind.
 proc model::figures {text names} {
   set found [dict create]
@@ -166,15 +166,15 @@ proc model::blocks {folder} {
 
   set segments [concat U [names B $binary_count]]
   lappend lines "" ".control" "op"
-  lappend lines "let array_current = vout_array#branch" "echo \"array_current = \$&array_current\""
-  lappend lines "let reference_voltage = v(iref_array)" "echo \"reference_voltage = \$&reference_voltage\""
+  lappend lines "let array_current = vout_array#branch" "print array_current"
+  lappend lines "let reference_voltage = v(iref_array)" "print reference_voltage"
   set names {array_current reference_voltage}
   foreach output $outputs {
     set label [string map {. p} $output]
     lappend lines "alter voutput dc=$output" "op"
     foreach segment $segments {
       set name segment_[string tolower $segment]_$label
-      lappend lines "let $name = vsense_$segment#branch" "echo \"$name = \$&$name\""
+      lappend lines "let $name = vsense_$segment#branch" "print $name"
       lappend names $name
     }
   }
@@ -215,7 +215,7 @@ proc model::units {folder} {
   }
   lappend lines "" ".control" "op"
   foreach name $names {
-    lappend lines "let $name = vsense[string range $name 4 end]#branch" "echo \"$name = \$&$name\""
+    lappend lines "let $name = vsense[string range $name 4 end]#branch" "print $name"
   }
   lappend lines ".endc"
 
@@ -268,7 +268,7 @@ proc model::compare {folder name lines} {
     set label [string map {. p} $output]
     lappend lines "alter vout_full dc=$output" "alter vout_mid dc=$output" "op"
     foreach {suffix code} {full 255 mid 128} {
-      lappend lines "let current_${code}_$label = vout_$suffix#branch" "echo \"current_${code}_$label = \$&current_${code}_$label\""
+      lappend lines "let current_${code}_$label = vout_$suffix#branch" "print current_${code}_$label"
       lappend names current_${code}_$label
     }
   }
