@@ -19,14 +19,14 @@ proc model::check_log {text} {
 }
 
 # Values printed as "name = number", exactly once each. Any name missing, repeated or not a
-# number fails, since a failed measure leaves a stale or empty value behind.
+# number fails, because ngspice goes on after a failed step and prints what it has.
 proc model::figures {text names} {
   set found [dict create]
   foreach line [split $text "\n"] {
     if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value]} continue
     if {[lsearch -exact $names $name] < 0} continue
     if {[dict exists $found $name]} {error "$name printed twice"}
-    if {![string is double -strict $value] || $value ne [string trim $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
       error "$name is not a number: '$value'"
     }
     dict set found $name $value
@@ -66,12 +66,6 @@ proc model::error_pct {model transistors} {
 }
 
 # DECKS
-proc model::names {prefix count} {
-  set names {}
-  for {set i 0} {$i < $count} {incr i} {lappend names $prefix$i}
-  return $names
-}
-
 # Array gate lines for a code, each at VSS (on) or at the gate rail (off), where the drivers hold
 # them in DC
 proc model::gates {code rail} {
@@ -138,6 +132,8 @@ proc model::blocks {folder} {
   variable characterised_output
   variable outputs
   variable binary_count
+  variable reference_current
+  variable reference_shunt
   set lines [list "IDAC8 model blocks, bias with the array and bias with single segments"]
   lappend lines {*}[header] ".include \"$root/netlist/idac8_array.spice\"" ".options reltol=1e-5" ""
   lappend lines "VDDA VDDA 0 {vdd}" "RTEST_TESTER TESTER_PIN TESTER 1k" "VTESTER TESTER 0 0.6" ""
@@ -147,13 +143,13 @@ proc model::blocks {folder} {
   lappend lines "XARRAY VDDA 0 VBP_ARRAY VBC_ARRAY IOUT_ARRAY DUMP_ARRAY TESTER_PIN [gates 255 VGATE_ARRAY] idac8_array"
   lappend lines "VOUT_ARRAY IOUT_ARRAY 0 $characterised_output" "VDUMP_ARRAY DUMP_ARRAY 0 $characterised_output" ""
 
-  # Every dump switch is off, so DUMP can sit on the output node itself
   lappend lines "* BIAS AND SEGMENTS" {*}[reference SEGMENT]
   lappend lines "XBIAS_SEGMENT VDDA 0 IREF_SEGMENT VBP_SEGMENT VBC_SEGMENT VBN_SEGMENT VCN_SEGMENT VGATE_SEGMENT idac8_bias"
   lappend lines "VOUTPUT OUTPUT 0 $characterised_output"
   for {set unit 0} {$unit < 16} {incr unit} {
     lappend lines "XU_$unit VDDA VBP_SEGMENT VBC_SEGMENT SEGMENT_U idac8_unit"
   }
+  # Every dump switch is off, so DUMP can sit on the output node itself
   lappend lines "XSWU SEGMENT_U OUT_U OUTPUT TESTER_PIN 0 VGATE_SEGMENT VGATE_SEGMENT idac8_switch"
   lappend lines "VSENSE_U OUT_U OUTPUT 0"
   for {set bit 0} {$bit < $binary_count} {incr bit} {
@@ -164,7 +160,7 @@ proc model::blocks {folder} {
     lappend lines "VSENSE_B$bit OUT_B$bit OUTPUT 0"
   }
 
-  set segments [concat U [names B $binary_count]]
+  set segments {U B0 B1 B2 B3}
   lappend lines "" ".control" "op"
   lappend lines "let array_current = vout_array#branch" "print array_current"
   lappend lines "let reference_voltage = v(iref_array)" "print reference_voltage"
@@ -181,9 +177,8 @@ proc model::blocks {folder} {
   lappend lines ".endc"
 
   set figures [figures [run $folder model_blocks $lines] $names]
+
   # The pin takes the source's current less what the bench's own shunt draws
-  variable reference_current
-  variable reference_shunt
   set reference_voltage [dict get $figures reference_voltage]
   set result [dict create \
     unit_current [expr {[dict get $figures array_current] / 255.0}] \
@@ -204,6 +199,9 @@ proc model::blocks {folder} {
 proc model::units {folder} {
   variable characterised_output
   set lines [list "IDAC8 model unit spread, bias with 255 mismatched units"]
+
+  # The sign-off run of this testbench draws no sample, so its header loads the kit with mismatch
+  # off. The last .param wins, which turns it on here under the header's fixed seed.
   lappend lines [lindex [header] 0] ".param MC_MM_SWITCH=1" [lindex [header] 1] ".options reltol=1e-5" ""
   lappend lines "VDDA VDDA 0 {vdd}" {*}[reference UNITS]
   lappend lines "XBIAS VDDA 0 IREF_UNITS VBP VBC VBN VCN VGATE idac8_bias"
@@ -310,10 +308,10 @@ proc model::main {} {
     set label [string map {. p} $output]
     foreach code {255 128} {
       set name current_${code}_$label
-      set error [error_pct [dict get $behaviour $name] [dict get $transistors $name]]
+      set difference [error_pct [dict get $behaviour $name] [dict get $transistors $name]]
       puts [format "model_${code}_${label}_ua = %.7g" [expr {1e6 * [dict get $behaviour $name]}]]
       puts [format "transistors_${code}_${label}_ua = %.7g" [expr {1e6 * [dict get $transistors $name]}]]
-      if {$error > [dict get $worst $code]} {dict set worst $code $error}
+      if {$difference > [dict get $worst $code]} {dict set worst $code $difference}
     }
   }
   puts [format "full_scale_error_pct = %.4g" [dict get $worst 255]]
