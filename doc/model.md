@@ -1,0 +1,84 @@
+# Verilog-A model
+
+The model stands for the whole top level in one Verilog-A module, idac8_model in model/idac8.va, which OpenVAF compiles to build/model/idac8.osdi during `make netlists`. The subcircuit idac8 in model/idac8.spice wraps it with the pins of the transistor top level, so a testbench takes the model by including that file in place of the netlists.
+
+Each segment sources its units' current plus its own mismatch offset, less its output conductance times the distance of IOUT from the voltage at which the unit current was taken. The current of every segment scales with the reference pin, which is a resistor to VSS that passes the reference current at the characterised pin voltage.
+
+    I(segment) = (units x unit_current + offset) x V(IREF) / reference_voltage - conductance x (V(IOUT) - characterised_output)
+
+An enabled segment goes to IOUT. A dumped one goes to VSS, because the holder sinks it and keeps DUMP at V(IOUT), so its drain sits where it would on IOUT and the same expression holds. The upper four code bits enable the unary segments as a thermometer (segment k while the upper nibble is above k), and the lower four enable the binary segments of 1, 2, 4 and 8 units. Each CODE pin is high above code_threshold. The model is continuous in time and uses no event functions.
+
+## Pins
+
+| Pin | In the model |
+|---|---|
+| VDDA | sources every segment's current |
+| VDDD, TEST_EN, STROBE, RST_N, ITEST | not used, no current |
+| VSS | returns the dumped current and the reference pin's current |
+| IREF | resistor to VSS, reference_voltage / reference_current |
+| IOUT | sum of the enabled segments |
+| CODE0 to CODE7 | read against code_threshold |
+
+## Parameters
+
+The corner figures are model parameters and the offsets are instance parameters. The values below come from the model testbench at each corner (`signoff sim signoff/idac8.toml model --corner CORNER` of commit f869164, schematic).
+
+| Parameter | Unit | Meaning | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| unit_current | uA | full-scale current of the bias and array over 255, IOUT at 0.6 V | 5.00373 | 4.99589 | 5.00064 | 5.01629 |
+| reference_current | uA | current into IREF at which unit_current holds | 4.99905 | 4.99900 | 4.99903 | 4.99912 |
+| reference_voltage | V | IREF pin at that current | 0.9455 | 1.0038 | 0.9746 | 0.8826 |
+| characterised_output | V | IOUT at which unit_current holds | 0.6 | 0.6 | 0.6 | 0.6 |
+| conductance_unary | nS | one unary segment with its switch, IOUT 0.3 V to 0.9 V | 190.5 | 169.3 | 226.9 | 196.7 |
+| conductance_b0 | nS | binary segment of 1 unit | 13.96 | 13.10 | 15.89 | 13.23 |
+| conductance_b1 | nS | binary segment of 2 units | 26.77 | 24.51 | 30.68 | 26.10 |
+| conductance_b2 | nS | binary segment of 4 units | 50.77 | 45.57 | 58.90 | 51.01 |
+| conductance_b3 | nS | binary segment of 8 units | 95.24 | 84.59 | 113.4 | 98.36 |
+| code_threshold | V | CODE input threshold | 0.9 | 0.9 | 0.9 | 0.9 |
+| offset_u0 to offset_u14, offset_b0 to offset_b3 | A | each segment's current error | 0 | 0 | 0 | 0 |
+| unit spread (record only) | % | sigma over mean of 255 units | 0.521 | 0.526 | 0.498 | 0.519 |
+
+The testbench's reference is 5 uA with 1 GOhm across the pin, so reference_current is the source less what that resistor draws at the pin voltage.
+
+## Characterisation
+
+The model testbench (benches/model.tcl, bench `model`) runs at the corner that sign-off gives it and builds every deck from the sign-off header and the cells' schematics. Its switch gates are tied to VSS where a driver holds a gate on and to the gate rail VGATE where it holds it off, which is exact in DC. Every deck runs at reltol 1e-5, and ngspice prints each figure to ten digits.
+
+- The bias block with the whole array at full scale, IOUT and DUMP held at 0.6 V, gives the full-scale current and so unit_current, and the IREF pin voltage.
+- The bias block with one unary segment and the four binary segments, each with its own switch cell and its own output, gives each segment's conductance from its currents with IOUT at 0.3 V and at 0.9 V.
+- The bias block with 255 units, each on its own output and each drawing its own mismatch, gives the unit spread. The sign-off run of this testbench has no mismatch sample, so this deck switches the kit's mismatch on itself, with the header's fixed seed. We take the spread as sigma over the mean of the 255 units. The mean itself is not used, because it also carries the bias block's own mismatch draw (5.066 uA at tt).
+- The analog core (idac8_analog) at code 255 and code 128, with IOUT at 0.3 V and at 0.9 V, gives the transistor currents.
+- The model, with the parameters above and no offsets, runs at the same codes and voltages.
+
+The testbench prints full_scale_error_pct and midscale_error_pct as the larger error of the two output voltages. A run takes 7 to 10 s of CPU at each corner.
+
+| Corner | Code 255 at 0.3 V, model and transistors | Code 255 at 0.9 V | Code 128 at 0.3 V | Code 128 at 0.9 V | Full-scale error | Midscale error |
+|---|---|---|---|---|---|---|
+| tt | 1276.865, 1276.521 uA | 1275.039, 1274.695 uA | 640.935, 640.760 uA | 640.021, 639.846 uA | 0.027 % | 0.027 % |
+| ss_cold | 1274.764, 1274.230 uA | 1273.140, 1272.606 uA | 639.880, 639.609 uA | 639.068, 638.796 uA | 0.042 % | 0.042 % |
+| ss_hot | 1276.249, 1275.774 uA | 1274.076, 1273.601 uA | 640.626, 640.385 uA | 639.537, 639.296 uA | 0.037 % | 0.038 % |
+| ff_hot | 1280.096, 1279.910 uA | 1278.212, 1278.027 uA | 642.557, 642.463 uA | 641.613, 641.519 uA | 0.015 % | 0.015 % |
+
+The rows model_full_scale and model_midscale allow 1 %. At 0.6 V the model and the transistors agree to within 2 nA at both codes (the tt decks of commit f869164 rerun with IOUT at 0.6 V, schematic), since unit_current comes from the same bias and array. The errors above come from the conductance, which is a straight line through the currents at 0.3 V and 0.9 V while the transistors' output current bends between them (1.9 uS below 0.6 V and 4.2 uS above it at tt, full scale). The comparison therefore checks the holder, the segment weights and the assembly of the core against the blocks, and the conductance against the transistors.
+
+## Planted fault
+
+The fault binary_units_off_by_one lets the array generator's binary loop run one step too far, so the binary segments hold 2, 3, 5 and 9 units and the array 259. The full-scale current of the bias and array, and with it unit_current, rises by 259/255, so the model's full scale still agrees while its midscale reads 1.6 % high. In a patched copy of commit f869164 the midscale error read 1.597 %, 1.613 %, 1.608 % and 1.585 % at tt, ss_cold, ss_hot and ff_hot, and the full-scale error stayed below 0.05 % (`signoff sim` at each corner, schematic).
+
+## Linearity record
+
+The model ran 1000 mismatch sets at tt with IOUT at 0.9 V (`make record` at commit f869164, model). Each segment's offset is drawn from the unit spread of 0.521 % that the model testbench measured over 255 units at tt, and the seed is 1. Each figure below is the largest magnitude over all codes in one set, endpoint fit.
+
+| Figure | Median (LSB) | 99th percentile (LSB) | Worst (LSB) | Most frequent worst code | Yield at 0.5 LSB | Yield at 0.25 LSB |
+|---|---|---|---|---|---|---|
+| DNL | 0.052 | 0.100 | 0.130 | 128 (78 sets) | 100.0 % | 100.0 % |
+| INL | 0.071 | 0.130 | 0.148 | 75 (11 sets) | 100.0 % | 100.0 % |
+
+![Largest DNL and INL of each mismatch set](model_linearity.png)
+
+## Limits of the model
+
+- Test mode is not modelled, so ITEST carries nothing and every unary segment follows the code.
+- The segment currents do not follow VDDA, so the model shows no supply ripple and no headroom loss.
+- The model has no dynamics. A code step moves IOUT at once, and there is no settling or glitch.
+- The holder's offset and loop are not modelled, since they only move the dumped cells' drains.
