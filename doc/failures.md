@@ -87,3 +87,8 @@ Each note gives what failed, its cause and the fix.
 
 - **Cascode margin at the fast, hot, low-supply crossing.** At ff, 85 C, VDDA 1.71 V with the high resistor and capacitor corners, and IOUT at 0.9 V, MC keeps only 7.4 mV beyond its Vdsat in the ripple trough, against the project's 50 mV (crossing run of commit 189422b at ff_hot_low_vdda, schematic). An operating point at the trough shows that the unit's resistor drops 363 mV there (339 mV at ss_hot), MP keeps 81 mV beyond Vdsat and MC 7 mV, so the two together have 88 mV to share and no VBC can give each 50 mV. The plan's fallback, a 50 kOhm unit resistor, frees about 60 mV at this crossing. Not mended yet.
 - **VBP tracking at the same crossing.** VBP's 1 MHz amplitude relative to VDDA is 0.083 mV with IOUT at 0.9 V, over the plan's 0.06 mV (same run). The row is already open at ss_hot.
+
+## Model
+
+- **Reference shunt counted twice.** The model first took reference_current as the source's 5 uA, while unit_current had been taken with the testbench's 1 GOhm shunt drawing 0.95 nA from the pin. The model then ran 0.019 % low, and the errors read 0.0078 % where the shunt alone hid a 0.027 % difference (sign-off sim of commit ec2db69 at tt, schematic). reference_current is now the pin's own current, the source less the shunt's.
+- **Six digits from echo.** ngspice's `echo` of a vector gives six significant digits, so the one-unit segment's conductance, an 8 nA difference between two 5 uA currents, was known only to about 0.1 % (sign-off sim of commit d8bca05 at tt, schematic). The testbench now reads every figure from `print`, which gives ten, and conductance_b1 moved from 26.70 nS to 26.77 nS at tt.
