@@ -90,5 +90,5 @@ Each note gives what failed, its cause and the fix.
 
 ## Model
 
-- **Reference shunt counted twice.** The model first took reference_current as the source's 5 uA, while unit_current had been taken with the testbench's 1 GOhm shunt drawing 0.95 nA from the pin. The model then ran 0.019 % low, and the errors read 0.0078 % where the shunt alone hid a 0.027 % difference (sign-off sim of commit ec2db69 at tt, schematic). reference_current is now the pin's own current, the source less the shunt's.
+- **Reference shunt counted twice.** The model first took reference_current as the source's 5 uA, while unit_current had been taken with the testbench's 1 GOhm shunt drawing 0.95 nA from the pin. The model then ran 0.019 % low, which hid most of the 0.027 % by which it stands above the transistors at the ends of the output range, and the errors read 0.0078 % (sign-off sim of commit ec2db69 at tt, schematic). reference_current is now the pin's own current, the source less the shunt's.
 - **Six digits from echo.** ngspice's `echo` of a vector gives six significant digits, so the one-unit segment's conductance, an 8 nA difference between two 5 uA currents, was known only to about 0.1 % (sign-off sim of commit d8bca05 at tt, schematic). The testbench now reads every figure from `print`, which gives ten, and conductance_b1 moved from 26.70 nS to 26.77 nS at tt.
