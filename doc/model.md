@@ -78,7 +78,7 @@ The model ran 1000 mismatch sets at tt with IOUT at 0.9 V (`make record` at comm
 
 ## Against the transistor sweeps
 
-The linearity testbench, which sweeps the transistors with ten fixed-seed mismatch samples at each corner, read at most 0.075 LSB of DNL (CI run of commit 4cdd251, schematic array, IOUT at 0.9 V). That is the 89th percentile of the record's sets, and the largest of ten independent draws lies above the 93rd percentile half the time, so the model's spread and the transistors' agree.
+The linearity testbench, which sweeps the transistors with ten fixed-seed mismatch samples at each corner, read at most 0.075 LSB of DNL (CI run of commit 4cdd251, schematic array, IOUT at 0.9 V). That is the 89th percentile of the record's sets, and the largest of ten independent draws lies above the 93rd percentile half the time, so the two are consistent.
 
 ## Limits of the model
 
