@@ -115,12 +115,12 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - F1
      - At ss_cold, mismatch sample 2, code 246 alone read 0.16 LSB high, because ngspice's default reltol of 1e-3 lets the 1.27 mA output settle anywhere within about 1.3 uA and the points solved by gmin stepping ended off their true solution.
      - serious
-     - The linearity testbench runs at reltol 1e-5. At tt the same sample at 1e-6 moves no code by more than 2e-8 LSB; at ss_cold a run at 1e-6 does not converge without a transient operating point, so the check there is against 1e-4 (doc/linearity.md).
+     - The linearity testbench runs at reltol 1e-5. On the extracted array, sample 2 at 1e-6 moves no code by more than 7.5e-4 LSB and full scale by 0.0003 % at tt and at ss_cold (`signoff sim` of commit 134094e, doc/linearity.md).
      - the same sample at two tolerances, recorded in doc/linearity.md
    * - F2
      - At ss_cold most linearity runs needed dynamic gmin stepping at dozens of sweep points and took 10 minutes or more, so the whole CI run took 88 minutes on a shared machine.
      - serious
-     - Not mended. The cause is the drivers' hand-over inside one Newton solve, which throws the segment node and the holder loop far from their solution (doc/linearity.md). No solver setting tried removes it, and CI takes 50 minutes and 295 CPU-minutes on 8 cores. Open on the pending list.
+     - The cause was the drivers' hand-over inside one Newton solve, which threw the segment node and the holder loop far from their solution. The linearity testbench now holds each switch gate line at the rail its driver gives in DC, which reproduces the through-driver sweep within 2.4e-4 LSB at every corner, and one ss_cold run of the extracted array takes 37 s (doc/linearity.md).
      - the whole CI run, timed (doc/linearity.md)
    * - F3
      - The full-scale ripple at ss_hot, 0.9 V was 1.10 uA at 50 degrees to VDDA, so capacitive paths (off switch gates held at VDDA) and in-phase paths (output conductance in the ripple trough, VBP tracking) both mattered.

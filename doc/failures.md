@@ -50,7 +50,7 @@ Each note gives what failed, its cause and the fix.
 - **Counter under Gear.** With Gear integration the counter's flip-flops counted twice on some strobe edges, so test mode selected the wrong segment. The function testbench keeps trapezoidal integration and reads its currents across the load resistors, where no ringing appears. The cause is numerical, see the note under Logic.
 - **Slow linearity sweep.** In an interrupted sign-off run at commit 7d850c6, a linearity run with mismatch took 13 to 25 minutes, because gmin stepping ran at about 150 of the 256 sweep points. The cause is the simulator mode, not the circuit. Under HSPICE compatibility ngspice solves every sweep point from a cold start, and a cold start of the holder loop fails plain Newton iteration. The testbench leaves that mode before its sweep, so each point starts from the last one, and a tt run at commit 803bb5a took about 2 minutes, with the same currents to within 1e-14 A. At ss_cold and ss_hot some points still need gmin stepping, and a run takes about 8 minutes. The sweep also visits the codes so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order).
 - **False points in the linearity sweep.** At reltol 1e-3 the points that needed gmin stepping stopped off their true solution: VBP 24 mV high and code 0 at 6 uA in a reduced ss_cold deck, and code 246 alone 0.16 LSB high in the whole circuit at ss_cold, sample 2. The testbench now runs at reltol 1e-5 (doc/linearity.md).
-- **Gmin stepping at ss_cold.** The linearity sweep still needs gmin stepping at dozens of points at ss_cold. The cause is the drivers' hand-over inside one Newton solve, which pulls the segment node and the holder loop far from their solution (doc/linearity.md). No solver setting we tried removes it, and with the extracted array a sweep costs about 1.85 times the schematic's. Not mended.
+- **Gmin stepping at ss_cold.** The linearity sweep needed gmin stepping at about 90 points at ss_cold, 8 minutes a run on the schematic array and more than 30 minutes on the extraction. The cause was the drivers' hand-over inside one Newton solve, which pulled the segment node and the holder loop far from their solution (doc/linearity.md). The testbench now holds each switch gate line at the rail its driver gives in DC. It reproduces the through-driver sweep within 2.4e-4 LSB at every corner, and one ss_cold run of the extracted array takes 37 s (`signoff sim` of commit 134094e).
 - **Readings across an edge.** The function testbench first averaged each code over a window that ended on the next code's edge, so a synthetic ideal DAC read 3 LSB off at code 0. Each reading now stops 20 ns ahead of the next edge, and a test runs the post script on a synthetic ideal run.
 - **Test-mode readings.** The strobe readings first ran past the point where the next strobe's code is set, which read the segments of code 240 under code 112. Readings now end half a strobe period after their strobe.
 

@@ -1,6 +1,21 @@
 # Linearity sweep
 
-The linearity testbench solves all 256 codes as DC operating points of the whole circuit, with IOUT held at 0.3 V or 0.9 V. The codes come through the logic from kit buffers, and the sweep visits them so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order). Each point starts from the solution of the one before.
+The linearity testbench solves all 256 codes as DC operating points of the analog core (idac8_analog: the bias, the holder and the drawn array's extraction), with IOUT held at 0.3 V or 0.9 V. Each switch gate line is held at one of the two levels its driver gives in DC, VGATE for off and VSS for on. The sweep visits the codes so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order), and each point starts from the solution of the one before. The generator benches/linearity_codes.tcl writes the gate sources, with the thermometer decode of the upper nibble.
+
+## Gate levels
+
+In DC the drivers' output stages connect each gate line either to VGATE through a PMOS or to VSS through an NMOS, and a switch gate draws no current, so the line sits at the rail. The drivers add only their leakage through the gate rail's resistor, which lowers VGATE by a negligible amount. The logic and the drivers are therefore left out of the sweep. The function testbench runs them through a code sequence at every corner, and the logic testbench checks the decode of every code.
+
+We compared the two testbenches on the nominal circuit, IOUT at 0.3 V and 0.9 V, every corner. One side is the CI run of commit 4cdd251, whose testbench drove the codes through kit buffers, the logic and the drivers. The other is this testbench (sign-off sims of the commit that introduced it, 134094e, with the array's schematic as in that CI run).
+
+| Corner | Largest difference of any code, IOUT 0.3 V | Largest difference of any code, IOUT 0.9 V | Full scale at 0.9 V |
+|---|---|---|---|
+| tt | 7.3e-6 LSB | 5.8e-5 LSB | 1274.695 uA on both |
+| ss_cold | 3.6e-6 LSB | 1.5e-7 LSB | 1272.606 uA on both |
+| ss_hot | 2.4e-4 LSB | 1.9e-6 LSB | 1273.601 uA on both |
+| ff_hot | 2e-8 LSB | 1.7e-5 LSB | 1278.027 uA on both |
+
+Mismatch samples can't be compared this way. The kit draws its mismatch in the order the devices are instantiated, so the same seed gives other draws once the logic and drivers are gone.
 
 ## Tolerance
 
@@ -11,47 +26,33 @@ The output is 1.27 mA at full scale, and one LSB is 5 uA, so a point must be sol
 
 The testbench therefore runs at reltol 1e-5. At tt this costs nothing: the sweep takes 9,851 Newton iterations at 1e-5 against 9,892 at 1e-3 (schematic array, nominal, IOUT 0.9 V).
 
-We checked the tolerance on mismatch sample 2 (seed 2), IOUT at 0.9 V, by rerunning the sign-off deck of that sample from the CI run of commit 4cdd251 with only reltol changed (schematic array).
+We checked the tolerance on mismatch sample 2 (seed 2), IOUT at 0.9 V, extracted array, by rerunning the sign-off deck of that sample with only reltol changed, from 1e-5 to 1e-6 (`signoff sim` of commit 134094e).
 
-| Corner | Tolerances compared | Largest move of any code | Full scale | DNL | INL |
-|---|---|---|---|---|---|
-| tt | 1e-5 and 1e-6 | 2e-8 LSB | 1276.83 uA at both | 0.0401 LSB at both | 0.0923 LSB at both |
-| ss_cold | 1e-4 and 1e-5 | 4.8e-7 LSB | 1273.85 uA at both | 0.0404 LSB at both | 0.0944 LSB at both |
+| Corner | Largest move of codes 1 to 255 | Move of code 0 | Full scale | Change of full scale |
+|---|---|---|---|---|
+| tt | 7.0e-4 LSB | 2.4e-5 LSB, see below | 1279.642 uA | -0.0003 % |
+| ss_cold | 7.5e-4 LSB | none | 1277.228 uA | -0.0003 % |
 
-At ss_cold a run at reltol 1e-6 falls back from gmin stepping to source stepping and then to ngspice's transient operating point at dozens of points, and the transient operating point starts from zero and stops after a fixed time, so it is no reference. We stopped that run after 48 minutes and compared 1e-4 with 1e-5 there instead.
+At tt and reltol 1e-6 the first point of the sweep, code 0 from a cold start, found no Newton solution, and ngspice fell back to its transient operating point, which read -0.128 uA. That point is not a converged solution, so we reran the deck with one extra point ahead of the sweep for the solver to start from, and code 0 then moved by 2.4e-5 LSB. Every code stays within 0.01 LSB and full scale within 0.05 %.
 
 ## Convergence
 
-At ss_cold a sweep needs dynamic gmin stepping at many points, and each such point costs a cold operating point of several hundred Newton iterations. We took the deck apart at ss_cold, IOUT 0.9 V, nominal, schematic array, to find the cause. Each line below is one diagnostic run of the sign-off deck of commit 1200640, changed as it says. The ideal elements in some of them are diagnostic only and never stand in a product testbench.
+With the gate lines at the rails a sweep needs gmin stepping only for its first point and for the operating point at full scale that follows it. One ss_cold run of the extracted array, nominal, IOUT 0.9 V, took 37 s alone on the machine (`signoff sim` of commit 134094e).
+
+The earlier testbench drove the codes through the logic and the drivers, and at ss_cold it needed dynamic gmin stepping at about 90 points a sweep and 8 minutes a run on the schematic array. We took that deck apart at ss_cold, IOUT 0.9 V, nominal, schematic array, to find the cause. Each line below is one diagnostic run of the sign-off deck of commit 1200640, changed as it says. The ideal elements in some of them are diagnostic only.
 
 | Deck | Points needing gmin stepping | Time |
 |---|---|---|
-| sign-off deck as it is | 93 | 10 min 23 s |
+| sign-off deck as it was | 93 | 10 min 23 s |
 | itl1 1000, itl2 500 | 18 | 12 min 41 s |
 | itl1 1000, itl2 500, reltol 1e-5 | 15 | 10 min 51 s |
 | logic and drivers alone (array, bias and holder removed) | first point only | 4 s, 15 iterations a point |
 | holder replaced by an ideal source on DUMP | first point only | 1 min 42 s |
 | drivers replaced by gate sources that switch rail to rail with the logic | first point only | 29 s |
 
-Every block converges on its own, and so does the analog part when the switch gates move from rail to rail. The failures come from the drivers and the holder together. Within one Newton solve the driver of the segment that changes takes about fifteen iterations to settle, and in those iterations its switch gates stand between the rails, so the segment node and the holder loop are pulled far from their solution. At ss_cold the nearly floating nodes recover slowly, and many points run out of iterations. The same circuit in a real transition is held by its capacitances, so this is a property of the DC solve and not of the design.
+Every block converges on its own, and so does the analog part when the switch gates move from rail to rail. Within one Newton solve the driver of the segment that changes takes about fifteen iterations to settle, and in those iterations its switch gates stand between the rails, so the segment node and the holder loop are pulled far from their solution. At ss_cold the nearly floating nodes recover slowly, and many points run out of iterations. The same circuit in a real transition is held by its capacitances, so this is a property of the DC solve and not of the design. Device bypass, the KLU solver, half steps of the code bits, other sweep orders, gshunt and gmin did not help.
 
-Changes to the solve that did not help at ss_cold:
-
-- device bypass, which runs the tt sweep 2.5 times as fast with currents that agree within 2.5 pA, but gives more failed points at ss_cold;
-- the KLU solver, which fails at fewer points but whose gmin stepping then fails too and falls back to source stepping, which costs more;
-- half steps of the code bits, the reverse sweep order, every Gray row in the same direction, each code visited twice, gshunt 1e-12 and gmin 1e-10.
-
-The drawn array adds the dummy units and splits each device into its fingers, so a sweep of the extracted array costs about 1.85 times the schematic's: 3 min 43 s against 2 min at tt, nominal, IOUT 0.9 V (`signoff sim` of commit f1e19f2 with the extracted array, machine shared with other runs). At ss_cold a sweep of the extracted array with mismatch took more than 30 minutes and had not finished (sample 2 of the same commit's deck, reltol 1e-5, machine shared). The whole-circuit configuration therefore simulates the array's schematic, with the capacitance that the extraction gives between the array's ports, and the drawn array's own configuration runs the full-scale and ripple benches on the extraction. The extraction holds capacitance only, so in a DC sweep it differs from the schematic only by the dummies, which carry no current, the split of each device into its fingers, and the resistor's extracted length (59.03 um against 59 um).
+The drawn array adds the dummy units and splits each device into its fingers. Through the logic and the drivers, a sweep of its extraction at ss_cold took more than 30 minutes a run, which is why the whole-circuit configuration simulated the schematic array until the gate sources replaced the drivers in this testbench.
 
 ## CI time
 
-The CI run of commit 4cdd251, on a clean clone with an empty HOME, took 50 minutes on 8 cores and 295 CPU-minutes in all, over the aim of 30 minutes and 200 CPU-minutes. One more ngspice run shared the machine throughout. No linearity run in it needed source stepping or a transient operating point.
-
-| Corner | Linearity runs | Points needing gmin stepping, mean over its runs | Longest run |
-|---|---|---|---|
-| tt | 12 | 6 | 10.6 min |
-| ss_cold | 12 | 88 | 19.0 min |
-| ss_hot | 12 | 7 | 3.5 min |
-| ff_hot | 12 | 24 | 8.9 min |
-
-The run times are wall times with eight or nine runs sharing eight cores. The same ss_cold run of sample 2 on a machine with only one other run took 8 min 2 s, needed gmin stepping at 92 points and gave the CI run's currents to the last digit. The other testbenches took at most 6 minutes a run (function, about 5.5 minutes at each corner), and the drawn array's own configuration ran beside them in about 8 minutes. The linearity sweep at ss_cold is what keeps CI over its aim, and it stays listed in signoff/pending.

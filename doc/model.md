@@ -42,7 +42,7 @@ The testbench's reference is 5 uA with 1 GOhm across the pin, so reference_curre
 
 ## Characterisation
 
-The model testbench (benches/model.tcl, bench `model`) runs at the corner that sign-off gives it and builds every deck from the sign-off header and the cells' schematics. Its switch gates are tied to VSS where a driver holds a gate on and to the gate rail VGATE where it holds it off, which is exact in DC. Every deck runs at reltol 1e-5, and ngspice prints each figure to ten digits.
+The model testbench (benches/model.tcl, bench `model`) runs at the corner that sign-off gives it and builds every deck from the sign-off header, the cells' schematics and the drawn array's extraction. Its switch gates are tied to VSS where a driver holds a gate on and to the gate rail VGATE where it holds it off, which is exact in DC. Every deck runs at reltol 1e-5, and ngspice prints each figure to ten digits.
 
 - The bias block with the whole array at full scale, IOUT and DUMP held at 0.6 V, gives the full-scale current and so unit_current, and the IREF pin voltage.
 - The bias block with one unary segment and the four binary segments, each with its own switch cell and its own output, gives each segment's conductance from its currents with IOUT at 0.3 V and at 0.9 V.
@@ -63,7 +63,7 @@ The rows model_full_scale and model_midscale allow 1 %. At 0.6 V the model and t
 
 ## Planted fault
 
-The fault binary_units_off_by_one lets the array generator's binary loop run one step too far, so the binary segments hold 2, 3, 5 and 9 units and the array 259. The full-scale current of the bias and array, and with it unit_current, rises by 259/255, so the model's full scale still agrees while its midscale reads 1.6 % high. In a patched copy of commit f869164 the midscale error read 1.597 %, 1.613 %, 1.608 % and 1.585 % at tt, ss_cold, ss_hot and ff_hot, and the full-scale error stayed below 0.05 % (`signoff sim` at each corner, schematic).
+The fault unit_resistor_short draws each leg of the unit resistor 2 um short in the array's layout script. LVS doesn't compare resistor bodies, so the array still matches its schematic, but every unit then carries about 12 % more than the reference cell sets. The model follows, because unit_current is taken from the bias and the drawn array together, so the model rows stay met and the fault is caught by full_scale. In a patched copy of commit db65353 the linearity testbench read 1432.5 uA and 1434.7 uA at tt with IOUT at 0.9 V and 0.3 V, against at most 1313.25 uA (`signoff sim`, extracted array).
 
 ## Linearity record
 
