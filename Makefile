@@ -92,7 +92,8 @@ signoff: netlists
 
 # OUTSIDE CI
 # Each testbench once at the range crossings that the sign-off corners leave out
-crossings: netlists
+crossings: netlists layout
+	signoff extract signoff/idac8.toml idac8_array
 	tclsh crossings/run.tcl
 
 # The test counter on the logic alone under Gear and trapezoidal integration

@@ -152,7 +152,7 @@ C {lab_pin.sym} -140 560 0 0 {name=l920 lab=VBN}
 C {lab_pin.sym} -100 560 0 0 {name=l921 lab=VSS}
 C {lab_pin.sym} -100 590 0 0 {name=l922 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -200 0 0 {name=R_VBC
-L=59
+L=49.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 160 240 0 0 {name=l35 lab=VBN}
 C {lab_pin.sym} 200 240 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 200 270 0 0 {name=l37 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 -440 0 0 {name=R_REF_A
-L=59
+L=49.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 460 -160 0 0 {name=l46 lab=VBC}
 C {lab_pin.sym} 500 -160 0 0 {name=l47 lab=VDDA}
 C {lab_pin.sym} 500 -130 0 0 {name=l48 lab=VBP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -440 0 0 {name=R_REF_B
-L=59
+L=49.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

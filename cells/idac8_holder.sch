@@ -16,14 +16,14 @@ C {ipin.sym} -600 -360 0 0 {name=p7 lab=IOUT}
 C {ipin.sym} -600 -320 0 0 {name=p8 lab=SENSE}
 C {iopin.sym} -600 -280 0 0 {name=p9 lab=DUMP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -600 0 0 {name=RKEEP
-L=59
+L=49.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -630 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} 0 -570 0 0 {name=l2 lab=KEEP_SOURCE}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=VDDA}
-T {unit copy, 60 kOhm for 5 uA} 80 -610 0 0 0.2 0.2 {}
+T {unit copy, 50 kOhm for 5 uA} 80 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -460 0 0 {name=MKEEP
 L=1.6
 W=20

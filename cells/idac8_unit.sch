@@ -6,7 +6,7 @@ template="name=x1"}
 V {}
 S {}
 E {}
-T {60 kOhm sets 5 uA with 0.3 V across it} 60 -250 0 0 0.2 0.2 {}
+T {50 kOhm sets 5 uA with 0.25 V across it, which leaves MC its margin at ff, 85 C and VDDA 1.71 V} 60 -250 0 0 0.2 0.2 {}
 T {two fingers around a shared drain, W x L 32 um2 for 1.9 mV of Vt spread, W/L 12.5 for a Vdsat near 0.14 V at ss_hot} 60 -90 0 0 0.2 0.2 {}
 T {two fingers halve the drain junction on the quiet segment node, Vdsat near 0.11 V at ss_hot} 60 70 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDDA}
@@ -14,7 +14,7 @@ C {ipin.sym} -300 -260 0 0 {name=p2 lab=VBP}
 C {ipin.sym} -300 -220 0 0 {name=p3 lab=VBC}
 C {iopin.sym} -300 -180 0 0 {name=p4 lab=OUT}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -250 0 0 {name=R1
-L=59
+L=49.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

@@ -34,7 +34,8 @@ proc parameters {vdd vddd vout} {
 }
 
 # CELL NETLISTS
-# Our leaf cells from build/spice, then every kit cell that the logic or a deck names.
+# Our leaf cells from build/spice, the drawn array's extraction, then every kit cell that the
+# logic or a deck names.
 proc kit_subckts {} {
   global kit_cells
   set channel [open $kit_cells]
@@ -59,6 +60,11 @@ proc cell_netlist {path texts {own_cells 1}} {
   set out [open $path w]
   set files [expr {$own_cells ? [lsort [glob -nocomplain [file join $root build spice *.spice]]] : {}}]
   if {$own_cells && [llength $files] == 0} {error "no cell netlists in build/spice, run make netlists"}
+  if {$own_cells && ![regexp {netlist/idac8_array\.spice} [lindex $texts 0]]} {
+    set extracted [file join $root build extracted idac8_array.spice]
+    if {![file exists $extracted]} {error "no extracted array in build/extracted, run make crossings"}
+    lappend files $extracted
+  }
   foreach file $files {
     set channel [open $file]
     puts $out [read $channel]
@@ -86,6 +92,9 @@ proc deck_body {deck} {
       set line ".include [file join $root $file]"
     }
     if {[regexp {^\.param\s+vout\s*=} $line]} continue
+    # A testbench takes the array's extraction. The headroom deck probes a unit's inner
+    # nodes in DC, so it keeps the schematic.
+    if {[string match benches/* $deck] && [regexp {^\.include\s+\S+/netlist/idac8_array\.spice$} $line]} continue
     lappend body $line
   }
   return [list $title $body]

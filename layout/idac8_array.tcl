@@ -111,14 +111,14 @@ proc place {def x y} {
 }
 
 # UNIT CELL
-# The resistor snakes in four legs (extracted length 59 um), both heads at the bottom. A dummy
+# The resistor snakes in four legs (extracted length 49.5 um), both heads at the bottom. A dummy
 # ties every terminal of every device to VDDA, so it carries no current and LVS drops it.
 proc unit_cell {name dummy} {
   global unit_width unit_height source_def cascode_def
   load $name -force
   rect nwell 0 0 $unit_width $unit_height
   box values 1.6 1.0 1.6 1.0
-  magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 r1 w 0.35 l 15.7 nx 4 snake 1 guard 0
+  magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 r1 w 0.35 l 13.32 nx 4 snake 1 guard 0
   place $source_def 8.0 8.0
   place $cascode_def 11.8 6.0
 
