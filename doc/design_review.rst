@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corner with real loads. Each finding below gives the failing case, its severity, what we changed, and the run in this project that shows the fix. R1 to R11 are serious or fatal; R12 to R14 are minor. A second reading of the plan against the benches added S1 and S2. The plan's second revision (gate rail, drivers apart from the drawn switches, layout of the core) was reviewed in the same way (V1 to V4), and a whole run of the first cut added three findings on the measurements (F1 to F3).
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corner with real loads. Each finding below gives the failing case, its severity, what we changed, and the run in this project that shows the fix. R1 to R11 are serious or fatal; R12 to R14 are minor. A second reading of the plan against the benches added S1 and S2. The plan's second revision (gate rail, drivers apart from the drawn switches, layout of the core) was reviewed in the same way (V1 to V4), and a whole run of the first cut added three findings on the measurements (F1 to F3). The crossings of the supply, temperature and process ranges added F4.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R3
      - At ss_hot with IOUT at 0.9 V and VDDA in the ripple trough, the segment node stays put while the stack follows VDDA, so the cascode reaches its knee and ripple exceeds 1.25 uA.
      - fatal
-     - The drain-side stack is closed at VDDA 1.66 V with 50 mV margins, an output-resistance line is added to the ripple budget, and 50 kOhm is the fallback resistor.
+     - The drain-side stack is closed at VDDA 1.66 V with 50 mV margins, an output-resistance line is added to the ripple budget, and 50 kOhm is the fallback resistor, which F4 brought into use.
      - supply_ripple row at 0.9 V; cascode_margin row (VSD less Vdsat in the trough)
    * - R4
      - VBP's tracking budget counted only capacitance to VSS, but IOUT, DUMP and the nodes of switched-on segments are quiet at 1 MHz too, and the reference sink adds its conductance.
@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R12
      - 64 um of 0.35 um res_high_po is about 65 kOhm, because the effective width is 0.326 um and the heads add resistance.
      - minor
-     - The unit resistor is 59 um long.
+     - 59 um made 60 kOhm. The unit resistor is now 49.5 um for 50 kOhm (F4).
      - unit current and full_scale row
    * - R13
      - The holder tail's PMOS diode branch was missing from the current budget.

@@ -21,7 +21,7 @@ Each unary segment's test path is two 20/0.35 switches back to back, joined drai
 
 ## Unit cell
 
-- The resistor is the kit's res_high_po_0p35 generator snaked in four legs (`l 15.7 nx 4 snake 1`), one continuous poly body that Magic extracts as a single device of l = 59.03 um against the schematic's 59 um. Both heads sit at the bottom, and the whole body lies over the n-well, which is its VDDA body terminal.
+- The resistor is the kit's res_high_po_0p35 generator snaked in four legs (`l 13.32 nx 4 snake 1`), one continuous poly body that Magic extracts as a single device of l = 49.51 um against the schematic's 49.5 um. Both heads sit at the bottom, and the whole body lies over the n-well, which is its VDDA body terminal.
 - MP (two 10/1.6 fingers) and MC (two 6/0.5 fingers) come from the pfet_01v8_lvt generator with their gates contacted at the top only, which leaves the bottom free for the source and output bars. Each drain is the middle finger, the smaller diffusion that the schematic's AD and PD assume, so the output node carries one finger's junction, not two.
 - Every unit has its own n-tap, tied to VDDA with the resistor top.
 - A dummy holds the same devices with every terminal on VDDA, so it carries no current. LVS drops it as a shorted device, and it stays in the extracted netlist.
