@@ -1,6 +1,6 @@
 # IDAC8
 
-IDAC8 is an 8-bit current-steering DAC on SKY130 that sets the reference current of the LED driver in a pulse-oximetry wearable. It sources 0 to 1.275 mA in 5 uA steps into the driver's mirror input, which holds the output between 0.3 V and 0.9 V. Each 5 uA unit is a pfet_01v8_lvt whose source sits on a 60 kOhm res_high_po, so the resistor and not the threshold sets the match, and a pfet_01v8_lvt cascode. The array is segmented 4+4: fifteen unary segments of sixteen units and four binary segments of 1, 2, 4 and 8 units. PMOS switches steer each segment to IOUT, to a dump node held at the output's voltage, or (unary segments only) to the test pin ITEST. The array and its switches are drawn in Magic, and every whole-circuit bench simulates the extracted array.
+IDAC8 is an 8-bit current-steering DAC on SKY130 that sets the reference current of the LED driver in a pulse-oximetry wearable. It sources 0 to 1.275 mA in 5 uA steps into the driver's mirror input, which holds the output between 0.3 V and 0.9 V. Each 5 uA unit is a pfet_01v8_lvt whose source sits on a 50 kOhm res_high_po, so the resistor and not the threshold sets the match, and a pfet_01v8_lvt cascode. The array is segmented 4+4: fifteen unary segments of sixteen units and four binary segments of 1, 2, 4 and 8 units. PMOS switches steer each segment to IOUT, to a dump node held at the output's voltage, or (unary segments only) to the test pin ITEST. The array and its switches are drawn in Magic, and every whole-circuit bench simulates the extracted array. A Verilog-A model stands in for the whole circuit in system simulation.
 
 ## Block diagram
 
@@ -25,7 +25,11 @@ IDAC8 is an 8-bit current-steering DAC on SKY130 that sets the reference current
 | idac8_logic | SystemVerilog, logic/ | thermometer decoder, binary pass-through, test-segment counter |
 | idac8_array | Magic Tcl, layout/idac8_array.tcl; SPICE written by netlist/array.tcl | the drawn core: 255 units, 69 dummies and the 19 switch cells |
 | idac8_drivers | SPICE written by netlist/array.tcl | the 19 drivers and the estimated load of every gate line |
-| idac8 | SPICE, netlist/idac8.spice | the top level |
+| idac8_analog | SPICE, netlist/idac8.spice | bias, holder and array with the wire loads between them |
+| idac8 | SPICE, netlist/idac8.spice | the top level: logic, drivers and idac8_analog |
+| idac8 model | Verilog-A, model/idac8.va | the behavioural model, with the pins of the top level (doc/model.md) |
+
+The logic has two netlists from the same source. The whole-circuit benches simulate the gate netlist that logic/synth.tcl writes with Yosys and the typical Liberty, turned into SPICE of the kit's cells (logic/idac8_logic.spice). The OpenROAD flow (flow/) synthesises logic/idac8_logic.sv again, places and routes it, and its timing and routing checks are judged on that routed block. The routed block is in no transistor-level run (doc/logic.md).
 
 ## Drawn array
 
@@ -91,17 +95,35 @@ Every figure below comes from one full CI run of commit 4cdd251 (`signoff run` o
 - The specification judges dnl and supply_ripple on the extracted array. The whole circuit was also run with the extracted array in place of the schematic, one testbench at one corner at a time (`signoff sim` of commits 4bebd81 and 75fddf9, extracted). Its full-scale ripple was at most 1.064 uA (ss_hot, 0.9 V) over all four corners and both outputs, and every function row passed at all four corners (doc/ripple.md). Its linearity sweep is not in CI because a run at ss_cold takes over 30 minutes (doc/linearity.md), so dnl is a schematic figure.
 - The CI run took 50 minutes on 8 cores and 295 CPU-minutes, over the aim of 30 minutes and 200 CPU-minutes (doc/linearity.md).
 
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/datasheet.md | pins, operating conditions, electrical characteristics, curves and the tester procedure |
+| doc/linearity.md | the linearity testbench, its gate levels, tolerance, convergence and CI time |
+| doc/ripple.md | the supply ripple's paths, the gate rail and VBP tracking |
+| doc/layout.md | the drawn array's floor plan, wiring and VDDA mesh |
+| doc/crossings.md | the shortest testbenches at the range crossings outside the sign-off corners |
+| doc/model.md | the Verilog-A model, its characterisation and the linearity record |
+| doc/logic.md | the logic, its testbench, reset test and routed flow |
+| doc/design_review.rst | each fault found in the plan or the design, with its fix and the run that covers it |
+| doc/failures.md | each design failure met here, with its cause and fix |
+
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make netlists layout` | builds every netlist and the drawn array from source |
+| `make netlists layout` | builds every netlist, the compiled model and the drawn array from source |
 | `make signoff` | builds every netlist from source and runs the sign-off on signoff/idac8.toml |
 | `signoff run signoff/idac8_array.toml` | signs off the drawn array alone: DRC, LVS, extraction, full scale and the VDDA drop |
 | `make test` | runs the tests of the measurement scripts, closing with `N passed, N failed` |
+| `make logic-test` | runs the logic testbench and reset test in Icarus |
+| `make flow` | runs the stock OpenROAD flow on the logic and times it at the slow and fast corners |
 | `make crossings` | runs the shortest testbenches at the range crossings outside CI (doc/crossings.md) |
 | `make gear` | runs the logic alone under both integration methods (doc/failures.md, Logic) |
+| `make record` | runs the model over 1,000 fixed-seed mismatch sets outside CI (doc/model.md) |
+| `make plots RUN=build/signoff/idac8` | redraws the datasheet's curves from a sign-off run and prints the figures of its table |
 
 The project needs the `signoff` tool, which runs the benches at every corner and judges each figure against the specification's table. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list in signoff/pending, which CI prints.
 
-Other tools used: ngspice, xschem, Yosys with read_slang, Magic, Netgen, KLayout, Tcl, and the SKY130 kit under `$PDK_ROOT`.
+Other tools used: ngspice, xschem, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Tcl, and the SKY130 kit under `$PDK_ROOT`. `make plots` needs gnuplot, and `make record` installs matplotlib from PyPI into a virtual environment under build/.

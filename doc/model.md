@@ -67,12 +67,12 @@ The fault reference_resistor_long leaves the two reference cells in the bias blo
 
 ## Linearity record
 
-The model ran 1000 mismatch sets at tt with IOUT at 0.9 V (`make record` at commit f869164, model). Each segment's offset is drawn from the unit spread of 0.521 % that the model testbench measured over 255 units at tt, and the seed is 1. Each figure below is the largest magnitude over all codes in one set, endpoint fit.
+The model ran 1000 mismatch sets at tt with IOUT at 0.9 V (`make record` at commit 08523a7, model). Each segment's offset is drawn from the unit spread of 0.573 % that the model testbench measured over 255 units at tt, and the seed is 1. Each figure below is the largest magnitude over all codes in one set, endpoint fit.
 
 | Figure | Median (LSB) | 99th percentile (LSB) | Worst (LSB) | Most frequent worst code | Yield at 0.5 LSB | Yield at 0.25 LSB |
 |---|---|---|---|---|---|---|
-| DNL | 0.052 | 0.100 | 0.130 | 128 (78 sets) | 100.0 % | 100.0 % |
-| INL | 0.071 | 0.130 | 0.148 | 75 (11 sets) | 100.0 % | 100.0 % |
+| DNL | 0.057 | 0.110 | 0.143 | 128 (78 sets) | 100.0 % | 100.0 % |
+| INL | 0.078 | 0.142 | 0.163 | 75 (11 sets) | 100.0 % | 100.0 % |
 
 ![Largest DNL and INL of each mismatch set](model_linearity.png)
 
