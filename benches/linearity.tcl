@@ -1,21 +1,6 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-set data [measure::read_table [file join $env(SIGNOFF_DIR) linearity.dat] {step current code}]
-
-# SORT BY CODE
-# The sweep visits the codes out of order, one segment turned at a time.
-set byCode [dict create]
-foreach current [dict get $data current] level [dict get $data code] {
-  set code [expr {round($level)}]
-  if {abs($level - $code) > 0.01} {error "code source at $level, between codes"}
-  if {[dict exists $byCode $code]} {error "code $code read twice"}
-  dict set byCode $code $current
-}
-set currents {}
-for {set code 0} {$code < 256} {incr code} {
-  if {![dict exists $byCode $code]} {error "code $code not read"}
-  lappend currents [dict get $byCode $code]
-}
+set currents [measure::code_currents [file join $env(SIGNOFF_DIR) linearity.dat]]
 
 set result [measure::linearity $currents]
 measure::print inl_lsb [expr {abs([dict get $result inl])}]

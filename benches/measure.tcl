@@ -32,6 +32,25 @@ proc measure::read_table {path names} {
   return $columns
 }
 
+# Output current of every code of a linearity sweep, in code order. The sweep visits the
+# codes out of order, one segment turned at a time.
+proc measure::code_currents {path} {
+  set data [read_table $path {step current code}]
+  set by_code [dict create]
+  foreach current [dict get $data current] level [dict get $data code] {
+    set code [expr {round($level)}]
+    if {abs($level - $code) > 0.01} {error "code source at $level in $path, between codes"}
+    if {[dict exists $by_code $code]} {error "code $code read twice in $path"}
+    dict set by_code $code $current
+  }
+  set currents {}
+  for {set code 0} {$code < 256} {incr code} {
+    if {![dict exists $by_code $code]} {error "code $code not read in $path"}
+    lappend currents [dict get $by_code $code]
+  }
+  return $currents
+}
+
 # LINEARITY
 # Endpoint fit through the first and last codes. Returns inl and dnl in LSB, largest magnitude.
 proc measure::linearity {currents} {

@@ -70,20 +70,7 @@ proc plots::folder {where} {
 # LINEARITY
 # Output current of every code of one linearity run, in code order
 proc plots::code_currents {path} {
-  set data [measure::read_table $path {step current code}]
-  set by_code [dict create]
-  foreach current [dict get $data current] level [dict get $data code] {
-    set code [expr {round($level)}]
-    if {abs($level - $code) > 0.01} {error "code source at $level in $path, between codes"}
-    if {[dict exists $by_code $code]} {error "code $code read twice in $path"}
-    dict set by_code $code $current
-  }
-  set currents {}
-  for {set code 0} {$code < 256} {incr code} {
-    if {![dict exists $by_code $code]} {error "code $code not read in $path"}
-    lappend currents [dict get $by_code $code]
-  }
-  return $currents
+  return [measure::code_currents $path]
 }
 
 # DNL of codes 1 to 255 and INL of codes 0 to 255 against the endpoint line, in LSB
