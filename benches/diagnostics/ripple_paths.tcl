@@ -76,6 +76,9 @@ proc quiet_holder {deck cells} {
 
 # Zero junction areas and perimeters of MP and MC in every unit
 proc no_junctions {deck cells} {
+  if {![regexp -line {^X\S+ .* idac8_unit$} [lindex [regexp -inline {\.subckt idac8_array .*?\.ends} $cells] 0]]} {
+    error "the array in the cells is not built of idac8_unit, run the ripple testbench with --schematic"
+  }
   set start [string first ".subckt idac8_unit " $cells]
   set end [string first ".ends idac8_unit" $cells $start]
   if {$start < 0 || $end < 0} {error "no idac8_unit in the cells"}

@@ -34,7 +34,7 @@ The dip stays well inside the 150 mV that the plan allows per step, even pumped.
 
 ## Paths at ss_hot, IOUT 0.9 V
 
-Each path was measured by removing it alone in a copy of the ripple testbench's deck, and taking the difference of the output phasors. The copies use ideal elements (a follower, a quiet source), so they are diagnostics and never sign-off benches. `benches/diagnostics/ripple_paths.tcl` writes and runs them from the run folder that `signoff sim signoff/idac8.toml ripple --corner ss_hot --at vout=0.9` leaves. Phases are against VDDA, positive leading.
+Each path was measured by removing it alone in a copy of the ripple testbench's deck, and taking the difference of the output phasors. The copies use ideal elements (a follower, a quiet source), so they are diagnostics and never sign-off benches. `benches/diagnostics/ripple_paths.tcl` writes and runs them from the run folder that `signoff sim signoff/idac8.toml ripple --corner ss_hot --at vout=0.9 --schematic` leaves (the variant without junctions needs the array built of units). Phases are against VDDA, positive leading.
 
 | Path | How it is removed | Before | After |
 |---|---|---|---|
