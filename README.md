@@ -39,7 +39,7 @@ The array is 18 by 18 unit slots in one n-well, with the switch row along its le
 
 | Figure | Value | Run |
 |---|---|---|
-| area, `idac8_array.area_um2` | 144,299 um2 | sign-off run of signoff/idac8_array.toml, commit e9ab819 |
+| area, `idac8_array.area_um2` | 144,299 um2 | CI run of commit aa87c4e, signoff/idac8_array.toml |
 | worst VDDA drop from the pad to a unit's resistor top | 0.661 mV | same run |
 
 ## Ports
@@ -59,41 +59,45 @@ The array is 18 by 18 unit slots in one n-well, with the switch row along its le
 
 ## Results
 
-Every figure below comes from one full CI run of commit 4cdd251 (`signoff run` of both configurations, on a clean clone with an empty HOME). Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and, where the row asks for it, over IOUT at 0.3 V and 0.9 V and ten fixed-seed mismatch samples. The whole-circuit configuration (signoff/idac8.toml) simulates the array's schematic with the capacitance of its extraction on the array's ports; the drawn array's own configuration (signoff/idac8_array.toml) simulates the extraction.
+Every figure below comes from one full CI run of commit aa87c4e (`signoff run` of both configurations, on a clean clone with an empty HOME). Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and, where the row asks for it, over IOUT at 0.3 V and 0.9 V and ten fixed-seed mismatch samples. Every whole-circuit testbench simulates the drawn array's extraction (capacitance only) with the schematics of the bias, holder, drivers and logic, which are not drawn. The drawn array's own configuration simulates the same extraction with the bias block alone.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.075 LSB | ss_cold, 0.9 V, sample 9 | schematic array | met |
-| dnl_stretch | at most 0.25 LSB | 0.075 LSB | ss_cold, 0.9 V, sample 9 | schematic array | met |
-| inl | at most 1 LSB | 0.0018 LSB | ss_cold, 0.3 V | schematic array | met |
-| full_scale | 1236.75 to 1313.25 uA | 1272.6 to 1279.9 uA | ff_hot, 0.3 V | schematic array | met |
-| supply_ripple | at most 1.25 uA | 0.87 uA | ss_hot, 0.9 V | schematic array | met |
-| array_supply_ripple | at most 1.25 uA | 1.05 uA | ss_hot, 0.9 V | extracted array with the bias block | met |
-| supply_current | at most 40 uA | 26.3 uA | tt | schematic | met |
-| settling | at most 500 ns | 11.3 ns | ss_hot | schematic | met |
-| stability | at least 45 deg | 59.5 deg | ff_hot | schematic | met |
-| function_typical | at most 1 LSB | 0.056 LSB | tt | schematic | met |
-| function | at most 1 LSB | 0.066 LSB | ss_hot | schematic | met |
-| array_full_scale | 1236.75 to 1313.25 uA | 1271.3 to 1280.6 uA | ff_hot, 0.3 V | extracted array | met |
-| function_full_scale | at most 3 % | 0.25 % | ff_hot | schematic | met |
-| function_zero | at most 1 LSB | 3.1e-5 LSB | ff_hot | schematic | met |
-| test_read | at most 0.1 LSB | 0.044 LSB | ss_hot | schematic | met |
-| test_select | at most 1 LSB | 0.072 LSB | ss_hot | schematic | met |
-| itest_iout_error | at most 0.1 LSB | 0.0031 LSB | ss_hot | schematic | met |
-| itest_leakage | at most 0.1 LSB | 0.0031 LSB | ss_hot | schematic | met |
-| dump_compliance | at least 0 V | 0.051 V | ss_hot | schematic | met |
-| cascode_margin | at least 50 mV | 59 mV | ss_hot, 0.9 V | schematic | met |
+| dnl | at most 0.5 LSB | 0.102 LSB | ss_cold, 0.9 V, sample 4 | extracted array | met |
+| dnl_stretch | at most 0.25 LSB | 0.102 LSB | ss_cold, 0.9 V, sample 4 | extracted array | met |
+| inl | at most 1 LSB | 0.0019 LSB | ss_cold, 0.3 V | extracted array | met |
+| full_scale | 1236.75 to 1313.25 uA | 1271.8 to 1282.0 uA | ss_cold 0.9 V, ff_hot 0.3 V | extracted array | met |
+| supply_ripple | at most 1.25 uA | 0.99 uA | ss_hot, 0.9 V | extracted array | met |
+| supply_current | at most 40 uA | 26.4 uA | tt | extracted array | met |
+| settling | at most 500 ns | 18.4 ns | tt | extracted array | met |
+| stability | at least 45 deg | 58.6 deg | ff_hot | extracted array | met |
+| function_typical | at most 1 LSB | 0.068 LSB | tt | extracted array | met |
+| function | at most 1 LSB | 0.076 LSB | ss_hot | extracted array | met |
+| model_full_scale | at most 1 % | 0.044 % | ss_cold | model against extracted array | met |
+| model_midscale | at most 1 % | 0.045 % | ss_cold | model against extracted array | met |
+| logic_bench | 0 failures | 0 | | RTL in Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | met |
+| logic_setup_slack | at least 0 ns | 17.71 ns | slow corner | routed logic | met |
+| logic_hold_slack | at least 0 ns | 0.228 ns | fast corner | routed logic | met |
+| logic_violations | 0 | 0 | | routed logic | met |
+| function_full_scale | at most 3 % | 0.39 % | ff_hot | extracted array | met |
+| function_zero | at most 1 LSB | 9.7e-5 LSB | ff_hot | extracted array | met |
+| test_read | at most 0.1 LSB | 0.055 LSB | ss_hot | extracted array | met |
+| test_select | at most 1 LSB | 0.085 LSB | ss_hot | extracted array | met |
+| itest_iout_error | at most 0.1 LSB | 0.0028 LSB | ss_hot | extracted array | met |
+| itest_leakage | at most 0.1 LSB | 0.0028 LSB | ss_hot | extracted array | met |
+| dump_compliance | at least 0 V | 0.053 V | ss_hot | extracted array | met |
+| cascode_margin | at least 50 mV | 112 mV | ss_hot, 0.9 V | extracted array | met |
+| vbp_tracking | at most 0.06 mV | 0.083 mV | ss_hot, 0.9 V | extracted array | open |
+| array_full_scale | 1236.75 to 1313.25 uA | 1271.8 to 1282.0 uA | ss_cold 0.9 V, ff_hot 0.3 V | extracted array with the bias block | met |
+| array_supply_ripple | at most 1.25 uA | 0.97 uA | ss_hot, 0.9 V | extracted array with the bias block | met |
+| array_vbp_tracking | at most 0.06 mV | 0.083 mV | ss_hot, 0.9 V | extracted array with the bias block | open |
 | vdda_drop | at most 1 mV | 0.661 mV | tt | drawn VDDA metal | met |
-| vbp_tracking | at most 0.06 mV | 0.070 mV | ss_hot, 0.9 V | schematic array | open |
-| array_vbp_tracking | at most 0.06 mV | 0.090 mV | ss_hot, 0.9 V | extracted array with the bias block | open |
-| model_full_scale, model_midscale | | no model yet | | | open |
-| logic_bench, logic_reset | | no logic bench yet | | | open |
-| logic_setup_slack, logic_hold_slack, logic_violations | | no flow yet | | | open |
 
-- Rows from function_full_scale down, and array_supply_ripple, array_vbp_tracking and vdda_drop, are the project's own, set in the two configurations from the plan and its review.
+- Rows from function_full_scale down are the project's own, set in the two configurations from the plan and its review.
 - Every open row stands in signoff/pending with its reason.
-- The specification judges dnl and supply_ripple on the extracted array. The whole circuit was also run with the extracted array in place of the schematic, one testbench at one corner at a time (`signoff sim` of commits 4bebd81 and 75fddf9, extracted). Its full-scale ripple was at most 1.064 uA (ss_hot, 0.9 V) over all four corners and both outputs, and every function row passed at all four corners (doc/ripple.md). Its linearity sweep is not in CI because a run at ss_cold takes over 30 minutes (doc/linearity.md), so dnl is a schematic figure.
-- The CI run took 50 minutes on 8 cores and 295 CPU-minutes, over the aim of 30 minutes and 200 CPU-minutes (doc/linearity.md).
+- The four planted faults are caught: the holder's Miller capacitor moved onto IOUT (stability), the thermometer off by one (logic_bench), the reference cells left at the old resistor length (full_scale, a fault that moves the model's unit current) and a binary unit drawn in the wrong segment (LVS of the drawn array).
+- The CI run took 23 minutes on 8 cores and 123 CPU-minutes (doc/linearity.md, CI time).
 
 ## Documents
 

@@ -37,7 +37,7 @@ At tt and reltol 1e-6 the first point of the sweep, code 0 from a cold start, fo
 
 ## Convergence
 
-With the gate lines at the rails a sweep needs gmin stepping only for its first point and for the operating point at full scale that follows it. One ss_cold run of the extracted array, nominal, IOUT 0.9 V, took 37 s alone on the machine (`signoff sim` of commit 134094e).
+With the gate lines at the rails a sweep needs gmin stepping at its first point and at the operating point at full scale that follows it, and rarely anywhere else (see CI time). One ss_cold run of the extracted array, nominal, IOUT 0.9 V, took 37 s alone on the machine (`signoff sim` of commit 134094e).
 
 The earlier testbench drove the codes through the logic and the drivers, and at ss_cold it needed dynamic gmin stepping at about 90 points a sweep and 8 minutes a run on the schematic array. We took that deck apart at ss_cold, IOUT 0.9 V, nominal, schematic array, to find the cause. Each line below is one diagnostic run of the sign-off deck of commit 1200640, changed as it says. The ideal elements in some of them are diagnostic only.
 
@@ -56,3 +56,18 @@ The drawn array adds the dummy units and splits each device into its fingers. Th
 
 ## CI time
 
+The CI run of commit aa87c4e, on a clean clone with an empty HOME, took 23 minutes on 8 cores and 123 CPU-minutes in all, faults and the drawn array's own configuration included, while two crossing runs of ngspice shared the machine. On two cores the same work takes about an hour. The times below are those of each run folder, with up to eight runs sharing the cores.
+
+| Testbench | Runs | Longest run | All runs |
+|---|---|---|---|
+| linearity | 48 | 1.2 min | 35 min |
+| function | 4 | 13.1 min | 50 min |
+| settling | 4 | 4.1 min | 15 min |
+| ripple | 8 | 2.1 min | 14 min |
+| itest | 4 | 1.6 min | 6 min |
+| stability | 4 | 1.3 min | 4 min |
+| model | 4 | 1.0 min | 3 min |
+| flow | 1 | 1.6 min | 1.6 min |
+| supply | 1 | 1.0 min | 1.0 min |
+
+Of the 48 linearity sweeps, one (ss_cold, IOUT 0.3 V) needed gmin stepping at one point beyond its first, and none needed source stepping or a transient operating point. The function testbench, a 124.5 us transient of the whole circuit with the extracted array, is now the longest run.
