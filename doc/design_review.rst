@@ -127,3 +127,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - serious
      - Each path was measured alone (doc/ripple.md). The switch drivers' output stages run on the quiet gate rail VGATE, which removed the largest path. The VBP decoupling grew to 160 pF for the drawn array's capacitance to quiet nodes, and VBP tracking is still open at 0.070 mV (doc/ripple.md).
      - supply_ripple and vbp_tracking rows on the extracted array
+   * - F4
+     - At the crossing of the fast process, 85 C and VDDA 1.71 V with the high resistor corner, which the specification's ranges allow, MC kept 7.4 mV beyond Vdsat in the ripple trough with IOUT at 0.9 V, and the ripple was 1.20 uA on the schematic, too close to 1.25 uA for the extracted array (crossing run of commit 189422b).
+     - serious
+     - The unit resistor is the plan's fallback of 50 kOhm, in the units, the reference cells, the VBC generator and the keep-alive unit. MP's margin is set by the VBC generator and does not change, and MC gains the 50 mV. At the crossing MC keeps 63 mV and the ripple is 1.00 uA on the extracted array, and at ss_hot the cascode margin is 112 mV (crossing runs of the circuit of commit a67933a, and the CI run of commit aa87c4e).
+     - cascode_margin and supply_ripple rows at the locked corners; `make crossings` outside CI (doc/crossings.md)
