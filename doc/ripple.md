@@ -121,6 +121,17 @@ On the extracted array with 160 pF on VBP and 46 pF on VBC, from sign-off sims o
 
 supply_ripple is met everywhere, with 15 % to spare at ss_hot and 0.9 V. vbp_tracking misses its 0.06 mV at every corner.
 
+With the 50 kOhm unit resistor (doc/crossings.md), in the CI run of commit aa87c4e on the extracted array:
+
+| Corner | Ripple, 0.9 V | Ripple, 0.3 V | vbp_tracking, 0.9 V | vbp_tracking, 0.3 V | Cascode margin, 0.9 V |
+|---|---|---|---|---|---|
+| tt | 0.861 uA, 45 deg | 0.733 uA, 48 deg | 0.076 mV | 0.071 mV | 261 mV |
+| ss_cold | 0.945 uA, 42 deg | 0.801 uA, 46 deg | 0.076 mV | 0.072 mV | 201 mV |
+| ss_hot | 0.991 uA, 43 deg | 0.747 uA, 51 deg | 0.083 mV | 0.074 mV | 112 mV |
+| ff_hot | 0.815 uA, 46 deg | 0.702 uA, 48 deg | 0.077 mV | 0.072 mV | 314 mV |
+
+The larger cascode margin lowers the in-phase ripple at ss_hot and 0.9 V, and VBP tracking there improves from 0.091 mV to 0.083 mV. The smaller degeneration raises the ripple a little where the margin was already wide.
+
 On the schematic, from commits 1f8645b and d9abe98 (the latter changes only the itest testbench), one sign-off sim per corner and output voltage.
 
 | Corner | Ripple, 0.9 V | Ripple, 0.3 V | vbp_tracking, 0.9 V | vbp_tracking, 0.3 V |
