@@ -1,6 +1,6 @@
 # IDAC8 datasheet
 
-IDAC8 is an 8-bit current-steering DAC on SKY130 that sets the reference current of the LED driver in a pulse-oximetry wearable. It sources 0 to 1.275 mA in 5 uA steps into the driver's mirror input, which holds the output between 0.3 V and 0.9 V. Every 5 uA unit is a pfet_01v8_lvt with a 60 kOhm res_high_po in its source and its own pfet_01v8_lvt cascode, so the resistor rather than the threshold sets the match. No figure depends on trimming.
+IDAC8 is an 8-bit current-steering DAC on SKY130 that sets the reference current of the LED driver in a pulse-oximetry wearable. It sources 0 to 1.275 mA in 5 uA steps into the driver's mirror input, which holds the output between 0.3 V and 0.9 V. Every 5 uA unit is a pfet_01v8_lvt with a 50 kOhm res_high_po in its source and its own pfet_01v8_lvt cascode, so the resistor rather than the threshold sets the match. No figure depends on trimming.
 
 The upper four code bits drive fifteen unary segments of sixteen units, and the lower four drive binary segments of 1, 2, 4 and 8 units. A set of PMOS switches steers each segment to IOUT, to a dump node that the holder keeps at the voltage of IOUT, or (unary segments only) to the test pin ITEST. A production tester reads each unary segment at ITEST, one per STROBE edge.
 
@@ -75,52 +75,55 @@ A new CODE takes effect through the logic and the drivers without a clock. The c
 
 ## Electrical characteristics
 
-Every figure in this section comes from the CI run of commit 4cdd251 (`signoff run` of signoff/idac8.toml and signoff/idac8_array.toml on a clean clone). The Netlist column says whether a figure comes from the whole circuit with the array's schematic (schematic array), from the drawn array after extraction with the bias block (extracted array), or from the Verilog-A model. The whole circuit carries the extracted capacitance on the ports of the schematic array.
+Every figure in this section comes from the CI run of commit aa87c4e (`signoff run` of signoff/idac8.toml and signoff/idac8_array.toml on a clean clone). Every whole-circuit testbench simulates the drawn array after extraction (flat, capacitance only) with the schematics of the bias block, holder, drivers and logic, which are not drawn yet. The Netlist column calls this the extracted array. The rows of the array alone, with the bias block, are marked extracted array with the bias block. The linearity testbench holds each switch gate line at the level its driver gives in DC (VGATE off, VSS on) instead of running the logic and drivers (doc/linearity.md).
 
 Typical is the tt corner. Where a row covers both output voltages or has mismatch samples, the typical figure is the worst of them for an error and their range for a current. Minimum and maximum are taken over the four corners, both output voltages and every mismatch sample that the row covers. Source names the sign-off row, or the bench output for figures that no row judges.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Unit | Netlist | Source |
 |---|---|---|---|---|---|---|---|---|
 | Resolution | | | 8 | | | bit | | |
-| LSB | full scale over 255, IOUT 0.3 and 0.9 V | 4.991 | 4.999 to 5.006 | 5.019 | | uA | schematic array | full_scale |
-| Full scale | code 255, IOUT 0.3 and 0.9 V | 1272.6 | 1274.7 to 1276.5 | 1279.9 | 1236.75 to 1313.25 | uA | schematic array | full_scale |
-| Full scale | code 255, IOUT 0.3 and 0.9 V | 1271.3 | 1274.4 to 1276.2 | 1280.6 | 1236.75 to 1313.25 | uA | extracted array | array_full_scale |
-| Full scale | ten mismatch samples, IOUT 0.9 V | 1250.6 | 1254.5 to 1287.9 | 1290.3 | | uA | schematic array | linearity bench, code 255 |
-| Full-scale change | IOUT from 0.3 V to 0.9 V | -2.17 | -1.82 | -1.62 | | uA | schematic array | full_scale |
-| DNL | ten mismatch samples, IOUT 0.9 V | | 0.0750 | 0.0755 | 0.5 | LSB | schematic array | dnl |
-| INL | nominal, IOUT 0.3 and 0.9 V | | 0.0014 | 0.0018 | 1 | LSB | schematic array | inl |
-| INL | ten mismatch samples, IOUT 0.9 V | | 0.174 | 0.177 | | LSB | schematic array | linearity bench |
-| Output compliance | specification rows met at both ends | 0.3 | | 0.9 | 0.3 to 0.9 | V | schematic array | rows at vout 0.3 and 0.9 |
-| Cascode margin | code 255, IOUT 0.9 V, VDDA 50 mV low | 59.2 | 214 | | at least 50 | mV | schematic array | cascode_margin |
-| Output ripple | code 255, 50 mV at 1 MHz on VDDA | | 0.625 | 0.866 | 1.25 | uA | schematic array | supply_ripple |
-| Output ripple | code 255, 50 mV at 1 MHz on VDDA | | 0.808 | 1.046 | 1.25 | uA | extracted array | array_supply_ripple |
-| Supply current | beyond the steered current, midscale | | 26.3 | | 40 | uA | schematic array | supply_current |
-| Settling | code 0 to 255, within 1 LSB | 9.93 | 10.4 | 11.3 | 500 | ns | schematic array | settling |
-| Settling | code 255 to 0, within 1 LSB | 15.2 | 17.0 | 23.5 | | ns | schematic array | settling bench, settle_fall_ns |
-| DUMP headroom | below VDDA less 0.7 V, falling steps | 0.051 | 0.117 | | at least 0 | V | schematic array | dump_compliance |
-| Holder phase margin | code 0 and 255, IOUT 0.3 and 0.9 V | 59.5 | 65.1 | 72.4 | at least 45 | deg | schematic array | stability |
-| Code error | whole circuit from power-up, code sequence | | 0.056 | 0.066 | 1 | LSB | schematic array | function |
-| Full-scale error | whole circuit from power-up | | 0.009 | 0.25 | 3 | % | schematic array | function_full_scale |
-| Zero-scale current | whole circuit from power-up | | 2.9e-5 | 3.1e-5 | 1 | LSB | schematic array | function_zero |
-| Test read | ITEST against the segment's step at IOUT | | 0.030 | 0.044 | 0.1 | LSB | schematic array | test_read |
-| Test select | ITEST against 16 LSB, IOUT against the code less 16 LSB | | 0.059 | 0.072 | 1 | LSB | schematic array | test_select |
-| IOUT shift from ITEST | ITEST from 0.6 V to 0.9 V, IOUT 0.3 V, code 255, test mode off and on | | 0.0009 | 0.0031 | 0.1 | LSB | schematic array | itest_iout_error |
-| ITEST leakage | unselected segments, ITEST 0.9 V, IOUT 0.3 V, test mode off and on | | 0.0009 | 0.0031 | 0.1 | LSB | schematic array | itest_leakage |
-| Selected segment shift | ITEST from 0.6 V to 0.9 V | -0.048 | -0.018 | -0.016 | | LSB | schematic array | itest bench, selected_shift_lsb |
-| Model full scale | against the transistors | | pending | | 1 | % | model | model_full_scale |
-| Model midscale | against the transistors | | pending | | 1 | % | model | model_midscale |
+| LSB | full scale over 255, IOUT 0.3 and 0.9 V | 4.987 | 5.000 to 5.008 | 5.027 | | uA | extracted array | full_scale |
+| Full scale | code 255, IOUT 0.3 and 0.9 V | 1271.8 | 1275.1 to 1277.1 | 1282.0 | 1236.75 to 1313.25 | uA | extracted array | full_scale |
+| Full scale | code 255, IOUT 0.3 and 0.9 V | 1271.8 | 1275.1 to 1277.1 | 1282.0 | 1236.75 to 1313.25 | uA | extracted array with the bias block | array_full_scale |
+| Full scale | ten mismatch samples, IOUT 0.9 V | 1256.3 | 1259.7 to 1290.5 | 1294.7 | | uA | extracted array | linearity bench, code 255 |
+| Full-scale change | IOUT from 0.3 V to 0.9 V | -2.22 | -1.99 | -1.72 | | uA | extracted array | full_scale |
+| DNL | ten mismatch samples, IOUT 0.9 V | | 0.1019 | 0.1025 | 0.5 | LSB | extracted array | dnl |
+| INL | nominal, IOUT 0.3 and 0.9 V | | 0.0015 | 0.0019 | 1 | LSB | extracted array | inl |
+| INL | ten mismatch samples, IOUT 0.9 V | | 0.113 | 0.114 | | LSB | extracted array | linearity bench |
+| Output compliance | specification rows met at both ends | 0.3 | | 0.9 | 0.3 to 0.9 | V | extracted array | rows at vout 0.3 and 0.9 |
+| Cascode margin | code 255, IOUT 0.3 and 0.9 V, trough of the 50 mV ripple | 112.2 | 261 | | at least 50 | mV | extracted array | cascode_margin |
+| Output ripple | code 255, 50 mV at 1 MHz on VDDA | | 0.861 | 0.991 | 1.25 | uA | extracted array | supply_ripple |
+| Output ripple | code 255, 50 mV at 1 MHz on VDDA | | 0.840 | 0.970 | 1.25 | uA | extracted array with the bias block | array_supply_ripple |
+| Supply current | beyond the steered current, midscale | | 26.4 | | 40 | uA | extracted array | supply_current |
+| Settling | code 0 to 255, within 1 LSB | 13.2 | 18.4 | 18.4 | 500 | ns | extracted array | settling |
+| Settling | code 255 to 0, within 1 LSB | 16.4 | 18.7 | 25.6 | | ns | extracted array | settling bench, settle_fall_ns |
+| DUMP headroom | below VDDA less 0.7 V, falling steps | 0.053 | 0.123 | | at least 0 | V | extracted array | dump_compliance |
+| Holder phase margin | code 0 and 255, IOUT 0.3 and 0.9 V | 58.6 | 64.3 | 71.7 | at least 45 | deg | extracted array | stability |
+| Code error | whole circuit from power-up, code sequence | | 0.068 | 0.076 | 1 | LSB | extracted array | function |
+| Full-scale error | whole circuit from power-up | | 0.018 | 0.39 | 3 | % | extracted array | function_full_scale |
+| Zero-scale current | whole circuit from power-up | | 8.9e-5 | 9.7e-5 | 1 | LSB | extracted array | function_zero |
+| Test read | ITEST against the segment's step at IOUT | | 0.050 | 0.055 | 0.1 | LSB | extracted array | test_read |
+| Test select | ITEST against 16 LSB, IOUT against the code less 16 LSB | | 0.078 | 0.085 | 1 | LSB | extracted array | test_select |
+| IOUT shift from ITEST | ITEST from 0.6 V to 0.9 V, IOUT 0.3 V, code 255, test mode off and on | | 0.0015 | 0.0028 | 0.1 | LSB | extracted array | itest_iout_error |
+| ITEST leakage | unselected segments, ITEST 0.9 V, IOUT 0.3 V, test mode off and on | | 0.0015 | 0.0028 | 0.1 | LSB | extracted array | itest_leakage |
+| Selected segment shift | ITEST from 0.6 V to 0.9 V | -0.032 | -0.019 | -0.017 | | LSB | extracted array | itest bench, selected_shift_lsb |
+| Model full scale | against the transistors, IOUT 0.3 and 0.9 V | | 0.029 | 0.044 | 1 | % | model and extracted array | model_full_scale |
+| Model midscale | against the transistors, IOUT 0.3 and 0.9 V | | 0.029 | 0.045 | 1 | % | model and extracted array | model_midscale |
 | Area | drawn array with its switches | | 144,299 | | | um2 | layout | idac8_array.area_um2 |
-| Logic setup slack | after routing, slow and fast corners, 5 % derate | pending | | | at least 0 | ns | flow | logic_setup_slack |
-| Logic hold slack | after routing, slow and fast corners, 5 % derate | pending | | | at least 0 | ns | flow | logic_hold_slack |
+| Logic setup slack | after routing, slow and fast corners, 5 % derate | 17.71 | | | at least 0 | ns | flow | logic_setup_slack |
+| Logic hold slack | after routing, slow and fast corners, 5 % derate | 0.228 | | | at least 0 | ns | flow | logic_hold_slack |
+| Routing violations | DRC and antenna, after the flow | | | 0 | 0 | | flow | logic_violations |
+| Logic testbench | self-checking, failures, Icarus | | | 0 | 0 | | RTL | logic_bench |
+| Reset | outputs still unknown after reset, Icarus | | | 0 | 0 | | RTL | logic_reset |
 
 - Resolution is the design's. The LSB is the full-scale row's figure over 255.
-- The mismatch figures (DNL, and the INL and full scale of the samples) come from ten fixed-seed samples at each corner. One seed gives nearly the same pattern at every corner.
-- INL of the nominal runs stays below 0.002 LSB, so the INL of the samples is set by mismatch. The largest INL of a sample is the bow of sample 6, and the worst DNL sits at the unary transitions.
-- The cascode margin is the cascode's VSD less its Vdsat in the trough of the 50 mV ripple, and it bounds the output compliance at 0.9 V. At the crossing of the fast process, 85 C and VDDA 1.71 V with high resistors it falls well below its 50 mV (doc/crossings.md), and the 50 kOhm unit resistor that would restore it is not made yet.
-- The specification judges DNL and output ripple on the extracted array. The output ripple of the extracted array is in the table. Its linearity sweep takes over 30 minutes a run at ss_cold and is not in CI, so DNL is a schematic figure (doc/linearity.md).
-- The Verilog-A model and its characterisation bench are not built yet. The model rows are pending until the model bench fills them.
+- The two full-scale rows agree to the printed digits. At code 255 both testbenches hold the switch gates at their DC levels and solve the same bias block and extracted array.
+- The mismatch figures (DNL, and the INL and full scale of the samples) come from ten fixed-seed samples at each corner. One seed gives nearly the same pattern at every corner, and sample 4 has the largest DNL at each of tt and ss_cold.
+- INL of the nominal runs stays below 0.002 LSB, so the INL of the samples is set by mismatch. The largest INL of a sample is the bow of sample 5.
+- The cascode margin is the cascode's VSD less its Vdsat in the trough of the 50 mV ripple, and it bounds the output compliance at 0.9 V. At the crossing of the fast process, 85 C and VDDA 1.71 V with high resistors it is 63 mV with IOUT at 0.9 V (`tclsh crossings/run.tcl -bench ripple ff_hot_low_vdda` on the circuit of commit a67933a, extracted array).
+- The model rows compare the Verilog-A model with the transistors at code 255 and code 128 (doc/model.md).
 - The area is that of the drawn array and its switch row. The bias block, holder, drivers and logic are not drawn yet.
-- The logic's timing is pending until the OpenROAD flow bench fills it. The flow constrains the logic to the STROBE period of the tester procedure and to 20 ns from CODE to any enable.
+- The logic's timing comes from the OpenROAD flow on the routed block (doc/logic.md).
 
 ## Typical curves
 
@@ -128,19 +131,19 @@ The curves are drawn by `make plots RUN=build/signoff/idac8` from the same CI ru
 
 ![DNL and INL against code](datasheet_linearity.png)
 
-DNL and INL of the worst mismatch sample at tt and at any other corner, schematic array, IOUT at 0.9 V. The upper plot shows the samples with the largest DNL and the lower plot those with the largest INL.
+DNL and INL of the worst mismatch sample at tt and at any other corner, extracted array, IOUT at 0.9 V. The upper plot shows the samples with the largest DNL and the lower plot those with the largest INL.
 
 ![Full scale at each corner](datasheet_full_scale.png)
 
-Full scale at each corner, on the schematic array and the extracted array at both output voltages, with the range of the ten mismatch samples at 0.9 V. The dashed lines are the limits of 1.275 mA within 3 %.
+Full scale at each corner, on the whole circuit and on the extracted array with the bias block at both output voltages, with the range of the ten mismatch samples at 0.9 V. The dashed lines are the limits of 1.275 mA within 3 %.
 
 ![Step from code 0 to 255](datasheet_step.png)
 
-Output current after a step from code 0 to 255 at tt and at the slowest corner, schematic array, into the driver input model. The lower plot shows the error from the final value with the 1 LSB band.
+Output current after a step from code 0 to 255 at tt and at the slowest corner, extracted array, into the driver input model. In this run tt is itself the slowest corner, so both curves are the same. The lower plot shows the error from the final value with the 1 LSB band.
 
 ![Output ripple for 50 mV at 1 MHz on VDDA](datasheet_ripple.png)
 
-Output current at full scale with 50 mV of ripple at 1 MHz on VDDA, at the worst corner and output voltage. The blue curve is the whole circuit with the schematic array, and the red curve the extracted array with the bias block.
+Output current at full scale with 50 mV of ripple at 1 MHz on VDDA, at the worst corner and output voltage. The blue curve is the whole circuit, and the red curve the extracted array with the bias block alone.
 
 ## Tester procedure
 
@@ -200,4 +203,6 @@ Two segments swapped within U0 to U6, or within U7 to U14, read like good ones, 
 
 ### Strobe timing
 
-STROBE may run at up to 10 MHz, a 100 ns period. The counter clocks on the rising edge, and TEST_EN low or RST_N low clears it asynchronously. The testbench strobes at 1 MHz. The logic's setup and hold slack at the 100 ns clock are pending until the OpenROAD flow bench fills them, so 10 MHz is the design's constraint and not yet a shown figure.
+STROBE may run at up to 10 MHz, a 100 ns period. The counter clocks on the rising edge, and TEST_EN low or RST_N low clears it asynchronously. The testbench strobes at 1 MHz.
+
+The flow signed off the routed logic with STROBE as a 100 ns clock and at most 20 ns from CODE to every enable, at the slow and fast corners with 5 % derate (doc/logic.md). The worst setup slack is 17.71 ns and the worst hold slack 0.228 ns, with no routing violations (CI run of commit aa87c4e, routed layout).

@@ -21,45 +21,45 @@ An enabled segment goes to IOUT. A dumped one goes to VSS, because the holder si
 
 ## Parameters
 
-The corner figures are model parameters and the offsets are instance parameters. The values below come from the model testbench at each corner (`signoff sim signoff/idac8.toml model --corner CORNER` of commit f869164, schematic).
+The corner figures are model parameters and the offsets are instance parameters. The values below come from the model testbench at each corner in the CI run of commit aa87c4e (extracted array, see Characterisation).
 
 | Parameter | Unit | Meaning | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| unit_current | uA | full-scale current of the bias and array over 255, IOUT at 0.6 V | 5.00373 | 4.99589 | 5.00064 | 5.01629 |
+| unit_current | uA | full-scale current of the bias and array over 255, IOUT at 0.6 V | 5.00586 | 4.99299 | 4.99870 | 5.02413 |
 | reference_current | uA | current into IREF at which unit_current holds | 4.99905 | 4.99900 | 4.99903 | 4.99912 |
 | reference_voltage | V | IREF pin at that current | 0.9455 | 1.0038 | 0.9746 | 0.8826 |
 | characterised_output | V | IOUT at which unit_current holds | 0.6 | 0.6 | 0.6 | 0.6 |
-| conductance_unary | nS | one unary segment with its switch, IOUT 0.3 V to 0.9 V | 190.5 | 169.3 | 226.9 | 196.7 |
-| conductance_b0 | nS | binary segment of 1 unit | 13.96 | 13.10 | 15.89 | 13.23 |
-| conductance_b1 | nS | binary segment of 2 units | 26.77 | 24.51 | 30.68 | 26.10 |
-| conductance_b2 | nS | binary segment of 4 units | 50.77 | 45.57 | 58.90 | 51.01 |
-| conductance_b3 | nS | binary segment of 8 units | 95.24 | 84.59 | 113.4 | 98.36 |
+| conductance_unary | nS | one unary segment with its switch, IOUT 0.3 V to 0.9 V | 207.6 | 180.1 | 232.0 | 216.3 |
+| conductance_b0 | nS | binary segment of 1 unit | 15.29 | 14.12 | 16.70 | 14.57 |
+| conductance_b1 | nS | binary segment of 2 units | 29.29 | 26.35 | 32.11 | 28.74 |
+| conductance_b2 | nS | binary segment of 4 units | 55.47 | 48.81 | 61.16 | 56.14 |
+| conductance_b3 | nS | binary segment of 8 units | 103.8 | 89.99 | 115.9 | 108.1 |
 | code_threshold | V | CODE input threshold | 0.9 | 0.9 | 0.9 | 0.9 |
 | offset_u0 to offset_u14, offset_b0 to offset_b3 | A | each segment's current error | 0 | 0 | 0 | 0 |
-| unit spread (record only) | % | sigma over mean of 255 units | 0.521 | 0.526 | 0.498 | 0.519 |
+| unit spread (record only) | % | sigma over mean of 255 units | 0.573 | 0.579 | 0.545 | 0.568 |
 
 The testbench's reference is 5 uA with 1 GOhm across the pin, so reference_current is the source less what that resistor draws at the pin voltage.
 
 ## Characterisation
 
-The model testbench (benches/model.tcl, bench `model`) runs at the corner that sign-off gives it and builds every deck from the sign-off header, the cells' schematics and the drawn array's extraction. Its switch gates are tied to VSS where a driver holds a gate on and to the gate rail VGATE where it holds it off, which is exact in DC. Every deck runs at reltol 1e-5, and ngspice prints each figure to ten digits.
+The model testbench (benches/model.tcl, bench `model`) runs at the corner that sign-off gives it and builds every deck from the sign-off header. The full-scale deck and the two comparison decks use the drawn array's extraction (flat, capacitance only) with the schematics of the other blocks. The spread and conductance decks use the schematics of the unit and switch cells, because they need each unit or segment on its own output. Its switch gates are tied to VSS where a driver holds a gate on and to the gate rail VGATE where it holds it off, which is exact in DC. Every deck runs at reltol 1e-5, and ngspice prints each figure to ten digits.
 
 - The bias block with the whole array at full scale, IOUT and DUMP held at 0.6 V, gives the full-scale current and so unit_current, and the IREF pin voltage.
 - The bias block with one unary segment and the four binary segments, each with its own switch cell and its own output, gives each segment's conductance from its currents with IOUT at 0.3 V and at 0.9 V.
-- The bias block with 255 units, each on its own output and each drawing its own mismatch, gives the unit spread. The sign-off run of this testbench has no mismatch sample, so this deck switches the kit's mismatch on itself, with the header's fixed seed. We take the spread as sigma over the mean of the 255 units. The mean itself is not used, because it also carries the bias block's own mismatch draw (5.066 uA at tt).
+- The bias block with 255 units, each on its own output and each drawing its own mismatch, gives the unit spread. The sign-off run of this testbench has no mismatch sample, so this deck switches the kit's mismatch on itself, with the header's fixed seed. We take the spread as sigma over the mean of the 255 units. The mean itself is not used, because it also carries the bias block's own mismatch draw (5.071 uA at tt).
 - The analog core (idac8_analog) at code 255 and code 128, with IOUT at 0.3 V and at 0.9 V, gives the transistor currents.
 - The model, with the parameters above and no offsets, runs at the same codes and voltages.
 
-The testbench prints full_scale_error_pct and midscale_error_pct as the larger error of the two output voltages. A run takes 7 to 10 s of CPU at each corner.
+The testbench prints full_scale_error_pct and midscale_error_pct as the larger error of the two output voltages. The table below comes from the CI run of commit aa87c4e, extracted array.
 
 | Corner | Code 255 at 0.3 V, model and transistors | Code 255 at 0.9 V | Code 128 at 0.3 V | Code 128 at 0.9 V | Full-scale error | Midscale error |
 |---|---|---|---|---|---|---|
-| tt | 1276.865, 1276.521 uA | 1275.039, 1274.695 uA | 640.935, 640.760 uA | 640.021, 639.846 uA | 0.027 % | 0.027 % |
-| ss_cold | 1274.764, 1274.230 uA | 1273.140, 1272.606 uA | 639.880, 639.609 uA | 639.068, 638.796 uA | 0.042 % | 0.042 % |
-| ss_hot | 1276.249, 1275.774 uA | 1274.076, 1273.601 uA | 640.626, 640.385 uA | 639.537, 639.296 uA | 0.037 % | 0.038 % |
-| ff_hot | 1280.096, 1279.910 uA | 1278.212, 1278.027 uA | 642.557, 642.463 uA | 641.613, 641.519 uA | 0.015 % | 0.015 % |
+| tt | 1277.489, 1277.119 uA | 1275.498, 1275.135 uA | 641.248, 641.060 uA | 640.251, 640.067 uA | 0.029 % | 0.029 % |
+| ss_cold | 1274.077, 1273.512 uA | 1272.348, 1271.791 uA | 639.535, 639.248 uA | 638.671, 638.387 uA | 0.044 % | 0.045 % |
+| ss_hot | 1275.780, 1275.331 uA | 1273.556, 1273.114 uA | 640.390, 640.162 uA | 639.277, 639.051 uA | 0.035 % | 0.036 % |
+| ff_hot | 1282.187, 1281.986 uA | 1280.116, 1279.926 uA | 643.607, 643.504 uA | 642.569, 642.472 uA | 0.016 % | 0.016 % |
 
-The rows model_full_scale and model_midscale allow 1 %. At 0.6 V the model and the transistors agree to within 2 nA at both codes (the tt decks of commit f869164 rerun with IOUT at 0.6 V, schematic), since unit_current comes from the same bias and array. The errors above come from the conductance, which is a straight line through the currents at 0.3 V and 0.9 V while the transistors' output current bends between them (1.9 uS below 0.6 V and 4.2 uS above it at tt, full scale). The comparison therefore checks the holder, the segment weights and the assembly of the core against the blocks, and the conductance against the transistors.
+The rows model_full_scale and model_midscale allow 1 %. At 0.6 V the model and the transistors agreed to within 2 nA at both codes in the tt decks of commit f869164 rerun with IOUT at 0.6 V (schematic), since unit_current comes from the same bias and array. The errors above come from the conductance, which is a straight line through the currents at 0.3 V and 0.9 V while the transistors' output current bends between them. At tt the full-scale deck gives 1276.493 uA at 0.6 V, so against the core's currents at 0.3 V and 0.9 V the output conductance at full scale is 2.1 uS below 0.6 V and 4.5 uS above it (CI run of commit aa87c4e, extracted array). The comparison therefore checks the holder, the segment weights and the assembly of the core against the blocks, and the conductance against the transistors.
 
 ## Planted fault
 
@@ -78,7 +78,9 @@ The model ran 1000 mismatch sets at tt with IOUT at 0.9 V (`make record` at comm
 
 ## Against the transistor sweeps
 
-The linearity testbench, which sweeps the transistors with ten fixed-seed mismatch samples at each corner, read at most 0.075 LSB of DNL (CI run of commit 4cdd251, schematic array, IOUT at 0.9 V). That is the 89th percentile of the record's sets, and the largest of ten independent draws lies above the 93rd percentile half the time, so the two are consistent.
+The linearity testbench sweeps the transistors with ten fixed-seed mismatch samples at each corner. In the CI run of commit aa87c4e (extracted array, IOUT at 0.9 V) its largest DNL was 0.102 LSB, at ss_cold in sample 4, and the same sample gave 0.102 LSB at tt.
+
+Of the record's 1000 sets, 982 have a smaller DNL than that, so it lies at the 98th percentile, below the record's worst of 0.143 LSB. If the ten samples were independent draws from the record's distribution, the largest of them would reach this level about one time in six. The sweep therefore sits at the upper end of the model's distribution but within it. Note that one seed gives nearly the same pattern at every corner, so the forty runs are close to ten draws and not forty.
 
 ## Limits of the model
 
