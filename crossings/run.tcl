@@ -33,6 +33,7 @@ set corners {
 set benches {
   stability none
   supply    none
+  linearity 0.9
   headroom  0.9
   ripple    0.9
   ripple    0.3

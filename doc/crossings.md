@@ -22,63 +22,69 @@ Every run uses a whole-circuit testbench, so each exercises every block. The tab
 | Testbench | Blocks it shows | Figures | Rows |
 |---|---|---|---|
 | stability | holder | phase margin at code 0 and 255, IOUT 0.3 and 0.9 V | stability |
+| linearity, IOUT 0.9 V | units, bias, holder, switches | DNL, INL and full scale over all 256 codes, nominal | dnl, inl, full_scale |
 | supply | bias, holder, drivers, logic | current beyond the steered current, midscale | supply_current |
 | ripple, IOUT 0.9 and 0.3 V | units, bias | full-scale ripple, VBP tracking, cascode margin | supply_ripple, vbp_tracking, cascode_margin |
 | settling | switches, drivers, holder | 0 to 255 settling, DUMP margin on the falling steps | settling, dump_compliance |
 | function | logic, drivers, switches, units, bias | code error, full scale, zero, test read and select, from power-up | function, function_full_scale, function_zero, test_read, test_select |
 | headroom (crossings/headroom.sp) | units, bias, switches | drop on each element of one unit, full scale, at code 255 with VDDA 50 mV low and IOUT at 0.9 V | none, it explains cascode_margin |
 
-The linearity testbench was not run at the crossings. Its post script needs all 256 codes, and a sweep takes 2 to 10 minutes. The function testbench reads fourteen codes and full scale against the endpoint line, and the headroom deck prints full scale at IOUT 0.9 V. No crossing was run with mismatch.
+The function testbench reads fourteen codes and full scale against the endpoint line through the logic, and the headroom deck prints full scale at IOUT 0.9 V. No crossing was run with mismatch.
 
 ## How a run is built
 
-crossings/run.tcl writes each deck from the testbench in benches/ with the header that a sign-off run gives a corner: the kit's combined model files for the process, resistor and capacitor corners, `.temp`, `.param vdd`, `vddd` and `vout`, the leaf-cell netlists from build/spice and the kit's standard cells that the logic names. ngspice runs each deck with one thread in its own folder under build/crossings/, and the testbench's own post script reads it there (SIGNOFF_DIR). Figures go to build/crossings/figures.csv. A run whose ngspice fails, logs an error or prints no figure is reported as failed. At most two ngspice run at once.
+crossings/run.tcl writes each deck from the testbench in benches/ with the header that a sign-off run gives a corner: the kit's combined model files for the process, resistor and capacitor corners, `.temp`, `.param vdd`, `vddd` and `vout`, the leaf-cell netlists from build/spice, the drawn array's extraction that `signoff extract signoff/idac8.toml idac8_array` writes to build/extracted, and the kit's standard cells that the logic names. The headroom deck probes one unit's inner nodes in DC, so it keeps the array's schematic. ngspice runs each deck with one thread in its own folder under build/crossings/, and the testbench's own post script reads it there (SIGNOFF_DIR). Figures go to build/crossings/figures.csv. A run whose ngspice fails, logs an error or prints no figure is reported as failed. At most two ngspice run at once.
 
 To check the header, the stability deck was built with the ss_cold settings and run the same way. It gave a phase margin of 72.5105 deg, equal in every printed digit to `signoff sim` of the stability testbench at ss_cold, both of commit 1200640.
 
 ## Results
 
-Every figure below comes from one `make crossings` run of commit 189422b (the circuit of commit 1200640), on the schematic netlists, with nothing extracted and no mismatch. The rows' limits are the specification's, except function_full_scale, test_read, test_select, dump_compliance, vbp_tracking and cascode_margin, which are the project's own. Figures that miss their row are in bold.
+Every figure below comes from one `make crossings` run of commit 08523a7, with the linearity runs added in commit 02ede4e (the same circuit), on the drawn array's extraction, with no mismatch. The rows' limits are the specification's, except function_full_scale, test_read, test_select, dump_compliance, vbp_tracking and cascode_margin, which are the project's own. Figures that miss their row are in bold.
 
 | Figure | Row and limit | ss_cold_low_rc | ff_hot_low_vdda | tt_vddd_high | tt_vddd_low | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|---|---|---|
-| phase margin, deg | stability, at least 45 | 67.6 | 64.8 | 65.4 | 65.1 | 67.7 | 62.5 |
-| current beyond the array, uA | supply_current, at most 40 | 26.7 | 27.2 | 26.2 | 26.3 | 26.2 | 26.3 |
-| ripple at 0.9 V, uA | supply_ripple, at most 1.25 | 1.04 | 1.20 | 0.94 | 0.90 | 0.89 | 0.90 |
-| ripple at 0.3 V, uA | supply_ripple, at most 1.25 | 1.07 | 0.87 | 0.98 | 1.01 | 0.99 | 1.00 |
-| VBP tracking at 0.9 V, mV | vbp_tracking, at most 0.06 | 0.047 | **0.083** | 0.051 | 0.041 | 0.046 | 0.044 |
-| VBP tracking at 0.3 V, mV | vbp_tracking, at most 0.06 | 0.040 | 0.037 | 0.038 | 0.035 | 0.036 | 0.037 |
-| cascode margin at 0.9 V, mV | cascode_margin, at least 50 | 229 | **7.4** | 126 | 302 | 174 | 257 |
-| cascode margin at 0.3 V, mV | cascode_margin, at least 50 | 500 | 519 | 539 | 716 | 587 | 671 |
-| 0 to 255 settling, ns | settling, at most 500 | 9.7 | 10.5 | 10.4 | 10.1 | 10.2 | 10.0 |
-| 255 to 0 settling, ns | | 14.8 | 22.8 | 19.1 | 13.9 | 16.3 | 16.4 |
-| DUMP margin, V | dump_compliance, at least 0 | 0.049 | 0.043 | 0.028 | 0.207 | 0.118 | 0.114 |
-| code error, LSB | function, at most 1 | 0.076 | 0.071 | 0.069 | 0.053 | 0.055 | 0.064 |
-| full-scale error, % | function_full_scale, at most 3 | 0.14 | 0.018 | 0.066 | 0.033 | 0.045 | 0.047 |
-| code 0, LSB | function_zero, at most 1 | 2.5e-7 | 5.0e-8 | 1.2e-7 | 3.5e-8 | 9.5e-8 | 2.5e-8 |
-| test read, LSB | test_read, at most 0.1 | 0.032 | 0.055 | 0.039 | 0.030 | 0.036 | 0.033 |
-| test select, LSB | test_select, at most 1 | 0.078 | 0.083 | 0.075 | 0.059 | 0.062 | 0.070 |
-| full scale, VDDA 50 mV low, IOUT 0.9 V, uA | full_scale, 1236.75 to 1313.25 at VDDA itself | 1272.3 | 1273.7 | 1273.5 | 1275.0 | 1274.0 | 1275.0 |
+| phase margin, deg | stability, at least 45 | 66.7 | 63.9 | 64.4 | 64.1 | 66.9 | 61.4 |
+| current beyond the array, uA | supply_current, at most 40 | 26.8 | 27.2 | 26.4 | 26.5 | 26.3 | 26.5 |
+| DNL at 0.9 V, LSB | dnl, at most 0.5 | 0.0009 | 0.0006 | 0.0006 | 0.0004 | 0.0004 | 0.0005 |
+| INL at 0.9 V, LSB | inl, at most 1 | 0.0008 | 0.0005 | 0.0005 | 0.0004 | 0.0004 | 0.0005 |
+| full scale at 0.9 V, uA | full_scale, 1236.75 to 1313.25 | 1272.0 | 1276.1 | 1274.4 | 1275.8 | 1274.7 | 1276.0 |
+| ripple at 0.9 V, uA | supply_ripple, at most 1.25 | 1.04 | 1.00 | 0.93 | 0.82 | 0.83 | 0.91 |
+| ripple at 0.3 V, uA | supply_ripple, at most 1.25 | 0.90 | 0.67 | 0.75 | 0.72 | 0.70 | 0.78 |
+| VBP tracking at 0.9 V, mV | vbp_tracking, at most 0.06 | **0.078** | **0.087** | **0.078** | **0.074** | **0.075** | **0.077** |
+| VBP tracking at 0.3 V, mV | vbp_tracking, at most 0.06 | **0.074** | **0.071** | **0.072** | **0.071** | **0.070** | **0.073** |
+| cascode margin at 0.9 V, mV | cascode_margin, at least 50 | 267 | 63 | 173 | 349 | 227 | 297 |
+| cascode margin at 0.3 V, mV | cascode_margin, at least 50 | 536 | 577 | 586 | 763 | 641 | 711 |
+| 0 to 255 settling, ns | settling, at most 500 | 12.5 | 13.1 | 16.4 | 16.2 | 19.3 | 17.6 |
+| 255 to 0 settling, ns | | 16.8 | 26.0 | 22.2 | 15.7 | 18.6 | 18.3 |
+| DUMP margin, V | dump_compliance, at least 0 | 0.051 | 0.042 | 0.027 | 0.208 | 0.125 | 0.117 |
+| code error, LSB | function, at most 1 | 0.088 | 0.071 | 0.077 | 0.062 | 0.063 | 0.075 |
+| full-scale error, % | function_full_scale, at most 3 | 0.22 | 0.098 | 0.036 | 0.066 | 0.018 | 0.085 |
+| code 0, LSB | function_zero, at most 1 | 7.8e-5 | 9.4e-5 | 8.5e-5 | 9.5e-5 | 9.1e-5 | 8.7e-5 |
+| test read, LSB | test_read, at most 0.1 | 0.051 | 0.059 | 0.054 | 0.047 | 0.048 | 0.054 |
+| test select, LSB | test_select, at most 1 | 0.093 | 0.081 | 0.086 | 0.071 | 0.072 | 0.085 |
 
-The function testbench took 4 to 9 minutes a run and the others under 2 minutes. All 42 runs finished without an ngspice error. The headroom deck ran at the four locked corners in the same way, for the comparison below.
+The function testbench took 10 to 14 minutes a run and the others under 4 minutes. All 48 runs finished without an ngspice error. The headroom deck ran at the four locked corners in the same way (commit 02ede4e), for the comparison below.
 
 ## Where a row is missed
 
-- **Cascode margin at ff_hot_low_vdda.** With IOUT at 0.9 V, MC's VSD less its Vdsat falls to 7.4 mV in the ripple trough, against the project's 50 mV. The headroom deck (crossings/headroom.sp, an operating point at code 255 with VDDA 50 mV low and IOUT at 0.9 V) shows where the headroom goes, at the crossing and at the locked corners, in the same run.
+- **VBP tracking.** VBP's 1 MHz amplitude relative to VDDA is 0.070 to 0.087 mV, over the plan's 0.06 mV, at every crossing as at every locked corner. The row is open (doc/ripple.md).
 
-  | At the trough, IOUT 0.9 V | ff_hot_low_vdda | ss_hot | tt | ss_cold | ff_hot |
-  |---|---|---|---|---|---|
-  | drop on the unit resistor, mV | 363 | 339 | 298 | 321 | 272 |
-  | MP, VSD less Vdsat, mV | 81 | 72 | 85 | 66 | 101 |
-  | MC, VSD less Vdsat, mV | 6.7 | 59 | 214 | 151 | 270 |
-  | MC's Vdsat, mV | 131 | 117 | 97 | 81 | 116 |
-  | switch drop, mV | 21 | 28 | 24 | 30 | 21 |
+Every other figure meets its row at every crossing. The lowest DUMP margin, 27 mV at tt_vddd_high, comes with VDDA at 1.71 V, which lowers the cells' compliance limit of VDDA less 0.7 V.
 
-  At the crossing the unit resistor drops 24 mV more than at ss_hot with the same resistor corner and temperature, and MC's Vdsat is 14 mV higher. MP and MC together keep 88 mV beyond Vdsat, so no placement of VBC gives both 50 mV. The output ripple there is 1.20 uA, inside the specification's 1.25 uA on the schematic, with little left for the extracted array.
-- **VBP tracking at ff_hot_low_vdda.** VBP's 1 MHz amplitude relative to VDDA is 0.083 mV with IOUT at 0.9 V, over the plan's 0.06 mV. The row is already open at ss_hot.
+## Cascode margin at ff_hot_low_vdda
 
-Every other figure meets its row at every crossing. The lowest DUMP margin, 28 mV at tt_vddd_high, comes with VDDA at 1.71 V, which lowers the cells' compliance limit of VDDA less 0.7 V.
+The first run of the crossings (commit 189422b, 60 kOhm unit resistor, schematic array) found MC only 7.4 mV beyond its Vdsat in the ripple trough at ff_hot_low_vdda with IOUT at 0.9 V, against the project's 50 mV, and 1.20 uA of ripple there. MP and MC together kept 88 mV beyond Vdsat, so no placement of VBC could give each 50 mV. The unit resistor is now the plan's fallback of 50 kOhm (49.5 um), in the units, the reference cells, the VBC generator and the holder's keep-alive unit. The VBC generator sets MP's share, which does not change, and MC gains the 50 mV that the resistor no longer drops.
+
+The headroom deck (crossings/headroom.sp, an operating point at code 255 with VDDA 50 mV low and IOUT at 0.9 V) shows where the headroom goes now.
+
+| At the trough, IOUT 0.9 V | ff_hot_low_vdda | ss_hot | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| drop on the unit resistor, mV | 305 | 285 | 251 | 270 | 229 |
+| MP, VSD less Vdsat, mV | 88 | 76 | 87 | 69 | 103 |
+| MC, VSD less Vdsat, mV | 62 | 111 | 260 | 200 | 313 |
+| MC's Vdsat, mV | 126 | 114 | 95 | 80 | 115 |
+| switch drop, mV | 21 | 28 | 24 | 30 | 21 |
 
 ## Rerunning
 
-`make crossings` runs every crossing, two ngspice at a time, in about 30 minutes on a shared machine. `tclsh crossings/run.tcl -bench BENCH CROSSING` reruns one testbench at one crossing, and the names tt, ss_cold, ss_hot and ff_hot run the locked corners with the same header for comparison. build/crossings/figures.csv gathers the figures of every run folder with the commit of each run.
+`make crossings` extracts the drawn array and runs every crossing, two ngspice at a time, in about an hour. `tclsh crossings/run.tcl -bench BENCH CROSSING` reruns one testbench at one crossing, and the names tt, ss_cold, ss_hot and ff_hot run the locked corners with the same header for comparison. build/crossings/figures.csv gathers the figures of every run folder with the commit of each run.

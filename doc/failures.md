@@ -86,7 +86,7 @@ Each note gives what failed, its cause and the fix.
 ## Crossings
 
 - **Cascode margin at the fast, hot, low-supply crossing.** At ff, 85 C, VDDA 1.71 V with the high resistor and capacitor corners, and IOUT at 0.9 V, MC keeps only 7.4 mV beyond its Vdsat in the ripple trough, against the project's 50 mV (crossing run of commit 189422b at ff_hot_low_vdda, schematic). An operating point at the trough shows that the unit's resistor drops 363 mV there (339 mV at ss_hot), MP keeps 81 mV beyond Vdsat and MC 7 mV, so the two together have 88 mV to share and no VBC can give each 50 mV. The unit resistor is now the plan's fallback of 50 kOhm (49.5 um), in the units, the reference cells, the VBC generator and the holder's keep-alive unit. MC then keeps 63 mV in the ripple trough at the crossing and the ripple there falls from 1.20 uA to 1.00 uA (crossing runs of the circuit of commit a67933a at ff_hot_low_vdda, extracted array).
-- **VBP tracking at the same crossing.** VBP's 1 MHz amplitude relative to VDDA is 0.083 mV with IOUT at 0.9 V, over the plan's 0.06 mV (same run). The row is already open at ss_hot.
+- **VBP tracking at the same crossing.** VBP's 1 MHz amplitude relative to VDDA is 0.087 mV with IOUT at 0.9 V, over the plan's 0.06 mV (`make crossings` run of commit 08523a7, extracted array). The row is open at every corner.
 
 ## Model
 
