@@ -47,6 +47,7 @@ save vout#branch code vdda xdut.xbias.ref_a_source
 + @m.xdut.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias.xmn_ref_c.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmn_ref_d.msky130_fd_pr__nfet_01v8[id]
 * STANDARD SWEEP MODE
 * Leave HSPICE compatibility before the sweep. In that mode ngspice solves every sweep point
 * from a cold start, and the holder loop then needs gmin stepping at nearly every point.
@@ -64,7 +65,8 @@ alter VSTEP dc=245
 op
 let vbp_compliance_mv = 1e3 * (@m.xdut.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn_ref_cas_a.msky130_fd_pr__nfet_01v8[vdsat])
 let vbc_compliance_mv = 1e3 * (@m.xdut.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn_vbc_cas.msky130_fd_pr__nfet_01v8[vdsat])
-let mirror_copy_pct = 100 * ((@m.xdut.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]) / 10u - 1)
+let mirror_copy_pct = 100 * ((@m.xdut.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmn_ref_b.msky130_fd_pr__nfet_01v8[id]
++ + @m.xdut.xbias.xmn_ref_c.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmn_ref_d.msky130_fd_pr__nfet_01v8[id]) / 20u - 1)
 let unit_resistance_kohm = 1e-3 * (v(vdda) - v(xdut.xbias.ref_a_source)) / @m.xdut.xbias.xmn_ref_a.msky130_fd_pr__nfet_01v8[id]
 echo "vbp_compliance_mv = $&vbp_compliance_mv"
 echo "vbc_compliance_mv = $&vbc_compliance_mv"

@@ -10,8 +10,8 @@ T {about 2 kOhm of series poly between the pin and the cascode gates} -360 -210 
 T {53 kOhm holds VCN 0.26 V above VBN, which keeps the bottom devices 60 mV out of triode at ff_hot} -360 -70 0 0 0.2 0.2 {}
 T {4/1, the same cascode as every sink} -360 90 0 0 0.2 0.2 {}
 T {16/8 sinks 5 uA at VBN, 128 um2, so mismatch moves the copy 0.6 % (one sigma)} -360 230 0 0 0.2 0.2 {}
-T {a copy of MN_IN_CAS for each reference unit, A here and B below} -60 90 0 0 0.2 0.2 {}
-T {two separate copies of MN_IN at its VDS sink 10 uA, so IREF is copied within 0.12 % and each draws its own mismatch} -60 230 0 0 0.2 0.2 {}
+T {a copy of MN_IN_CAS for each reference unit, A here and B to D below} -60 90 0 0 0.2 0.2 {}
+T {four separate copies of MN_IN at its VDS sink 20 uA, so IREF is copied within 0.12 % and each draws its own mismatch} -60 230 0 0 0.2 0.2 {}
 T {unit resistor, so VBC follows the resistor corner} 240 -210 0 0 0.2 0.2 {}
 T {4/1.5 splits the stack so MP and MC both stay about 60 mV out of triode at 1.66 V} 240 -70 0 0 0.2 0.2 {}
 T {5 uA copy for the VBC generator} 240 230 0 0 0.2 0.2 {}
@@ -20,7 +20,7 @@ T {second unit copy, same sizes as A} 840 -450 0 0 0.2 0.2 {}
 T {unit resistor} 540 -450 0 0 0.2 0.2 {}
 T {unit MP, 20/1.6 in two fingers} 540 -310 0 0 0.2 0.2 {}
 T {unit MC, drain on VBP closes the diode across the cascode} 540 -170 0 0 0.2 0.2 {}
-T {lvt PMOS held in inversion, 160 pF against the drawn array's 0.2 pF from VBP to quiet nodes. More delays VBP's settling after power-up} 1140 -210 0 0 0.2 0.2 {}
+T {lvt PMOS held in inversion, 320 pF against the drawn array's 0.16 pF from VBP to VSS. The four reference units settle it after power-up as fast as two settled 160 pF} 1140 -210 0 0 0.2 0.2 {}
 T {46 pF, which still settles VBC well ahead of VBP at power-up} 1140 -10 0 0 0.2 0.2 {}
 T {GATE RAIL} 1500 -320 0 0 0.3 0.3 {}
 T {about 40 kOhm, which with C_GATE keeps the rail corner below 55 kHz at res low} 1540 -210 0 0 0.2 0.2 {}
@@ -298,7 +298,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -200 0 0 {name=C_VBP
 L=10
 W=10
 nf=1
-mult=222
+mult=444
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -353,3 +353,156 @@ C {lab_pin.sym} 1500 -30 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1460 0 0 0 {name=l72 lab=VGATE}
 C {lab_pin.sym} 1500 0 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 1500 30 0 0 {name=l74 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -120 740 0 0 {name=MN_REF_CAS_C
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -100 710 0 0 {name=l9001 lab=VBP}
+C {lab_pin.sym} -140 740 0 0 {name=l9002 lab=VCN}
+C {lab_pin.sym} -100 740 0 0 {name=l9003 lab=VSS}
+C {lab_pin.sym} -100 770 0 0 {name=l9004 lab=REFERENCE_TAIL_C}
+C {sky130_fd_pr/nfet_01v8.sym} -120 880 0 0 {name=MN_REF_C
+L=8
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -100 850 0 0 {name=l9005 lab=REFERENCE_TAIL_C}
+C {lab_pin.sym} -140 880 0 0 {name=l9006 lab=VBN}
+C {lab_pin.sym} -100 880 0 0 {name=l9007 lab=VSS}
+C {lab_pin.sym} -100 910 0 0 {name=l9008 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 560 0 0 {name=R_REF_C
+L=49.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 530 0 0 {name=l9009 lab=VDDA}
+C {lab_pin.sym} 800 590 0 0 {name=l9010 lab=REF_C_SOURCE}
+C {lab_pin.sym} 780 560 0 0 {name=l9011 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 700 0 0 {name=MP_REF_C
+L=1.6
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 800 670 0 0 {name=l9012 lab=REF_C_SOURCE}
+C {lab_pin.sym} 760 700 0 0 {name=l9013 lab=VBP}
+C {lab_pin.sym} 800 700 0 0 {name=l9014 lab=VDDA}
+C {lab_pin.sym} 800 730 0 0 {name=l9015 lab=REF_C_DRAIN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 840 0 0 {name=MC_REF_C
+L=0.5
+W=12
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 800 810 0 0 {name=l9016 lab=REF_C_DRAIN}
+C {lab_pin.sym} 760 840 0 0 {name=l9017 lab=VBC}
+C {lab_pin.sym} 800 840 0 0 {name=l9018 lab=VDDA}
+C {lab_pin.sym} 800 870 0 0 {name=l9019 lab=VBP}
+C {sky130_fd_pr/nfet_01v8.sym} -120 1060 0 0 {name=MN_REF_CAS_D
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -100 1030 0 0 {name=l9020 lab=VBP}
+C {lab_pin.sym} -140 1060 0 0 {name=l9021 lab=VCN}
+C {lab_pin.sym} -100 1060 0 0 {name=l9022 lab=VSS}
+C {lab_pin.sym} -100 1090 0 0 {name=l9023 lab=REFERENCE_TAIL_D}
+C {sky130_fd_pr/nfet_01v8.sym} -120 1200 0 0 {name=MN_REF_D
+L=8
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -100 1170 0 0 {name=l9024 lab=REFERENCE_TAIL_D}
+C {lab_pin.sym} -140 1200 0 0 {name=l9025 lab=VBN}
+C {lab_pin.sym} -100 1200 0 0 {name=l9026 lab=VSS}
+C {lab_pin.sym} -100 1230 0 0 {name=l9027 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 560 0 0 {name=R_REF_D
+L=49.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1100 530 0 0 {name=l9028 lab=VDDA}
+C {lab_pin.sym} 1100 590 0 0 {name=l9029 lab=REF_D_SOURCE}
+C {lab_pin.sym} 1080 560 0 0 {name=l9030 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 700 0 0 {name=MP_REF_D
+L=1.6
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1100 670 0 0 {name=l9031 lab=REF_D_SOURCE}
+C {lab_pin.sym} 1060 700 0 0 {name=l9032 lab=VBP}
+C {lab_pin.sym} 1100 700 0 0 {name=l9033 lab=VDDA}
+C {lab_pin.sym} 1100 730 0 0 {name=l9034 lab=REF_D_DRAIN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 840 0 0 {name=MC_REF_D
+L=0.5
+W=12
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1100 810 0 0 {name=l9035 lab=REF_D_DRAIN}
+C {lab_pin.sym} 1060 840 0 0 {name=l9036 lab=VBC}
+C {lab_pin.sym} 1100 840 0 0 {name=l9037 lab=VDDA}
+C {lab_pin.sym} 1100 870 0 0 {name=l9038 lab=VBP}
+T {third and fourth unit copies, same sizes as A} 840 550 0 0 0.2 0.2 {}

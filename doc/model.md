@@ -63,7 +63,7 @@ The rows model_full_scale and model_midscale allow 1 %. At 0.6 V the model and t
 
 ## Planted fault
 
-The fault reference_resistor_long leaves the two reference cells in the bias block at the 59 um of the old 60 kOhm resistor, while every unit of the array has 50 kOhm. The units then carry about 15 % more than the reference sets. The model follows, because unit_current is taken from the bias and the drawn array together, so the model rows stay met and the fault is caught by full_scale. In a patched copy of commit a67933a the linearity testbench read 1464.3 uA and 1469.9 uA at ss_hot with IOUT at 0.9 V and 0.3 V, against at most 1313.25 uA (`signoff sim`, extracted array).
+The fault reference_resistor_long leaves the four reference cells in the bias block at the 59 um of the old 60 kOhm resistor, while every unit of the array has 50 kOhm. The units then carry about 15 % more than the reference sets. The model follows, because unit_current is taken from the bias and the drawn array together, so the model rows stay met and the fault is caught by full_scale. In a patched copy of commit a67933a the linearity testbench read 1464.3 uA and 1469.9 uA at ss_hot with IOUT at 0.9 V and 0.3 V, against at most 1313.25 uA (`signoff sim`, extracted array).
 
 ## Linearity record
 
