@@ -20,7 +20,7 @@ IDAC8 is an 8-bit current-steering DAC on SKY130 that sets the reference current
 | idac8_unit | xschem, cells/ | degeneration resistor, source device and cascode of one 5 uA unit |
 | idac8_switch, idac8_switch_binary | xschem, cells/ | out and dump switches in a well tied to the segment node; the unary cell adds a test path of two switches back to back |
 | idac8_driver, idac8_driver_binary | xschem, cells/ | low-crossing gate drivers, input stages on VDDA and output stages on the gate rail VGATE |
-| idac8_bias | xschem, cells/ | cascoded NMOS input mirror, reference cell, VBC generator, decoupling to VDDA, gate rail VGATE |
+| idac8_bias | xschem, cells/ | cascoded NMOS input mirror, four reference units, VBC generator, decoupling to VDDA, gate rail VGATE |
 | idac8_holder | xschem, cells/ | OTA and NMOS sink that hold DUMP at V(IOUT), keep-alive unit |
 | idac8_logic | SystemVerilog, logic/ | thermometer decoder, binary pass-through, test-segment counter |
 | idac8_array | Magic Tcl, layout/idac8_array.tcl; SPICE written by netlist/array.tcl | the drawn core: 255 units, 69 dummies and the 19 switch cells |

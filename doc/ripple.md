@@ -56,7 +56,7 @@ Each path was measured by removing it alone in a copy of the ripple testbench's 
 
 ## VBP tracking
 
-VBP follows VDDA through its decoupling (C_VBP) and the gate-source capacitance of every MP, whose sources follow VDDA. The unit current's own ripple moves the MP sources by the current times R, and that couples back onto VBP through about 29 pF of gate-source capacitance, so VBP tracking and the output-conductance path feed each other. Raising C_VBP is the only lever in the bias block. Power-up sets its limit, since the reference sinks (10 uA) slew VBP across C_VBP after VDDA has ramped and the small-signal settling time constant grows with it.
+VBP follows VDDA through its decoupling (C_VBP) and the gate-source capacitance of every MP, whose sources follow VDDA. The unit current's own ripple moves the MP sources by the current times R, and that couples back onto VBP through about 29 pF of gate-source capacitance, so VBP tracking and the output-conductance path feed each other. Raising C_VBP is the direct lever in the bias block. Power-up sets its cost, since the reference sinks slew VBP across C_VBP after VDDA has ramped and the small-signal settling time constant is C_VBP over the reference units' conductance.
 
 | C_VBP | vbp_tracking, ss_hot, 0.9 V | Ripple, ss_hot, 0.9 V | Function at ss_hot: code error, test read | Function at ss_cold: code error, test read |
 |---|---|---|---|---|
@@ -106,7 +106,14 @@ With the first code at 65 us every function row was met at ss_hot, but code 240 
 
 The largest code error is now code 112's own reading, not the first codes. IOUT still creeps up slowly after the first code (code 240 reads 0.040 LSB higher at 124 us than at 91 us at ss_hot, about 0.0015 LSB per us at full scale), and that creep is most of the test-read figure.
 
-vbp_tracking stays open. Even 240 pF leaves 0.064 mV, and 0.06 mV with some margin needs about 300 pF, whose 16 us time constant would push the first code past 110 us. The lasting fix lies in the drawn array, where VBP's capacitance to VSS and the segment nodes must come down toward the plan's 30 fF.
+Even 240 pF leaves 0.064 mV, and 0.06 mV with some margin needs about 300 pF, whose 16 us time constant with two reference units would push the first code past 110 us. The reference now has four units instead of two, each sunk by its own 5 uA copy of IREF, and C_VBP is 320 pF. The slew current and the conductance both double, so VBP slews and settles after power-up as it did with two units and 160 pF, while its lag behind VDDA halves. The cost is 10 uA of supply current.
+
+| Reference | vbp_tracking, ss_hot, 0.9 V | Ripple, ss_hot, 0.9 V | Function at ss_hot: code error, test read | Supply current, tt |
+|---|---|---|---|---|
+| two units, 160 pF | 0.083 mV | 0.991 uA | 0.076 LSB, 0.055 LSB | 26.4 uA |
+| four units, 320 pF | 0.047 mV | 0.916 uA | 0.073 LSB, 0.042 LSB | 36.3 uA |
+
+The first row is the CI run of commit aa87c4e and the second the sign-off sims of commit 7d72021 at the same corners, both with the 50 kOhm unit resistor on the extracted array. The drawn array's 0.16 pF from VBP to VSS stays, and most of it is the fringe of the MP gate edges, which Magic gives to the substrate even inside the n-well.
 
 ## Results at every corner
 
