@@ -125,7 +125,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - F3
      - The full-scale ripple at ss_hot, 0.9 V was 1.10 uA at 50 degrees to VDDA, so capacitive paths (off switch gates held at VDDA) and in-phase paths (output conductance in the ripple trough, VBP tracking) both mattered.
      - serious
-     - Each path was measured alone (doc/ripple.md). The switch drivers' output stages run on the quiet gate rail VGATE, which removed the largest path. For the drawn array's capacitance to quiet nodes the reference has four units and 320 pF of VBP decoupling, which keeps VBP's power-up time constant and halves its lag behind VDDA, to 0.047 mV at ss_hot and 0.9 V (doc/ripple.md).
+     - Each path was measured alone (doc/ripple.md). The switch drivers' output stages run on the quiet gate rail VGATE, which removed the largest path. For the drawn array's capacitance to quiet nodes the reference has four units and 320 pF of VBP decoupling, which keeps VBP's power-up time constant and halves its lag behind VDDA, to 0.047 mV at ss_hot and 0.9 V (CI run of commit 7d72021, doc/ripple.md).
      - supply_ripple and vbp_tracking rows on the extracted array
    * - F4
      - At the crossing of the fast process, 85 C and VDDA 1.71 V with the high resistor corner, which the specification's ranges allow, MC kept 7.4 mV beyond Vdsat in the ripple trough with IOUT at 0.9 V, and the ripple was 1.20 uA on the schematic, too close to 1.25 uA for the extracted array (crossing run of commit 189422b).

@@ -39,7 +39,7 @@ The array is 18 by 18 unit slots in one n-well, with the switch row along its le
 
 | Figure | Value | Run |
 |---|---|---|
-| area, `idac8_array.area_um2` | 144,299 um2 | CI run of commit aa87c4e, signoff/idac8_array.toml |
+| area, `idac8_array.area_um2` | 144,299 um2 | CI run of commit 7d72021, signoff/idac8_array.toml |
 | worst VDDA drop from the pad to a unit's resistor top | 0.661 mV | same run |
 
 ## Ports
@@ -59,20 +59,20 @@ The array is 18 by 18 unit slots in one n-well, with the switch row along its le
 
 ## Results
 
-Every figure below comes from one full CI run of commit aa87c4e (`signoff run` of both configurations, on a clean clone with an empty HOME). Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and, where the row asks for it, over IOUT at 0.3 V and 0.9 V and ten fixed-seed mismatch samples. Every whole-circuit testbench simulates the drawn array's extraction (capacitance only) with the schematics of the bias, holder, drivers and logic, which are not drawn. The drawn array's own configuration simulates the same extraction with the bias block alone.
+Every figure below comes from one full CI run of commit 7d72021 (`signoff run` of both configurations, on a clean clone with an empty HOME). Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and, where the row asks for it, over IOUT at 0.3 V and 0.9 V and ten fixed-seed mismatch samples. Every whole-circuit testbench simulates the drawn array's extraction (capacitance only) with the schematics of the bias, holder, drivers and logic, which are not drawn. The drawn array's own configuration simulates the same extraction with the bias block alone.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.102 LSB | ss_cold, 0.9 V, sample 4 | extracted array | met |
-| dnl_stretch | at most 0.25 LSB | 0.102 LSB | ss_cold, 0.9 V, sample 4 | extracted array | met |
+| dnl | at most 0.5 LSB | 0.080 LSB | ss_cold, 0.9 V, sample 10 | extracted array | met |
+| dnl_stretch | at most 0.25 LSB | 0.080 LSB | ss_cold, 0.9 V, sample 10 | extracted array | met |
 | inl | at most 1 LSB | 0.0019 LSB | ss_cold, 0.3 V | extracted array | met |
 | full_scale | 1236.75 to 1313.25 uA | 1271.8 to 1282.0 uA | ss_cold 0.9 V, ff_hot 0.3 V | extracted array | met |
-| supply_ripple | at most 1.25 uA | 0.99 uA | ss_hot, 0.9 V | extracted array | met |
-| supply_current | at most 40 uA | 26.4 uA | tt | extracted array | met |
-| settling | at most 500 ns | 18.4 ns | tt | extracted array | met |
+| supply_ripple | at most 1.25 uA | 0.92 uA | ss_hot, 0.9 V | extracted array | met |
+| supply_current | at most 40 uA | 36.3 uA | tt | extracted array | met |
+| settling | at most 500 ns | 18.5 ns | tt | extracted array | met |
 | stability | at least 45 deg | 58.6 deg | ff_hot | extracted array | met |
-| function_typical | at most 1 LSB | 0.068 LSB | tt | extracted array | met |
-| function | at most 1 LSB | 0.076 LSB | ss_hot | extracted array | met |
+| function_typical | at most 1 LSB | 0.065 LSB | tt | extracted array | met |
+| function | at most 1 LSB | 0.073 LSB | ss_hot | extracted array | met |
 | model_full_scale | at most 1 % | 0.044 % | ss_cold | model against extracted array | met |
 | model_midscale | at most 1 % | 0.045 % | ss_cold | model against extracted array | met |
 | logic_bench | 0 failures | 0 | | RTL in Icarus | met |
@@ -82,22 +82,22 @@ Every figure below comes from one full CI run of commit aa87c4e (`signoff run` o
 | logic_violations | 0 | 0 | | routed logic | met |
 | function_full_scale | at most 3 % | 0.39 % | ff_hot | extracted array | met |
 | function_zero | at most 1 LSB | 9.7e-5 LSB | ff_hot | extracted array | met |
-| test_read | at most 0.1 LSB | 0.055 LSB | ss_hot | extracted array | met |
-| test_select | at most 1 LSB | 0.085 LSB | ss_hot | extracted array | met |
-| itest_iout_error | at most 0.1 LSB | 0.0028 LSB | ss_hot | extracted array | met |
-| itest_leakage | at most 0.1 LSB | 0.0028 LSB | ss_hot | extracted array | met |
+| test_read | at most 0.1 LSB | 0.042 LSB | ss_hot | extracted array | met |
+| test_select | at most 1 LSB | 0.078 LSB | ss_hot | extracted array | met |
+| itest_iout_error | at most 0.1 LSB | 0.0014 LSB | ss_hot | extracted array | met |
+| itest_leakage | at most 0.1 LSB | 0.0014 LSB | ss_hot | extracted array | met |
 | dump_compliance | at least 0 V | 0.053 V | ss_hot | extracted array | met |
 | cascode_margin | at least 50 mV | 112 mV | ss_hot, 0.9 V | extracted array | met |
-| vbp_tracking | at most 0.06 mV | 0.083 mV | ss_hot, 0.9 V | extracted array | open |
+| vbp_tracking | at most 0.06 mV | 0.047 mV | ss_hot, 0.9 V | extracted array | met |
 | array_full_scale | 1236.75 to 1313.25 uA | 1271.8 to 1282.0 uA | ss_cold 0.9 V, ff_hot 0.3 V | extracted array with the bias block | met |
-| array_supply_ripple | at most 1.25 uA | 0.97 uA | ss_hot, 0.9 V | extracted array with the bias block | met |
-| array_vbp_tracking | at most 0.06 mV | 0.083 mV | ss_hot, 0.9 V | extracted array with the bias block | open |
+| array_supply_ripple | at most 1.25 uA | 0.89 uA | ss_hot, 0.9 V | extracted array with the bias block | met |
+| array_vbp_tracking | at most 0.06 mV | 0.047 mV | ss_hot, 0.9 V | extracted array with the bias block | met |
 | vdda_drop | at most 1 mV | 0.661 mV | tt | drawn VDDA metal | met |
 
 - Rows from function_full_scale down are the project's own, set in the two configurations from the plan and its review.
-- Every open row stands in signoff/pending with its reason.
+- Both configurations end SIGNOFF PASS, and signoff/pending is empty.
 - The four planted faults are caught: the holder's Miller capacitor moved onto IOUT (stability), the thermometer off by one (logic_bench), the reference cells left at the old resistor length (full_scale, a fault that moves the model's unit current) and a binary unit drawn in the wrong segment (LVS of the drawn array).
-- The CI run took 23 minutes on 8 cores and 123 CPU-minutes (doc/linearity.md, CI time).
+- The CI run took 25 minutes on 8 cores and 134 CPU-minutes, while two crossing runs shared the machine (doc/linearity.md, CI time).
 
 ## Documents
 

@@ -43,7 +43,7 @@ Each note gives what failed, its cause and the fix.
 - **Test pin above IOUT at ff_hot.** With IOUT at 0.3 V, code 255, one segment selected and the tester holding ITEST at 0.9 V through 1 kOhm, the pin rises to 0.98 V and the drain junctions of the unselected test switches pass 0.53 uA (0.107 LSB) into their segment nodes and on to IOUT. Both itest rows miss their 0.1 LSB there (sign-off sim of commit d9abe98 at ff_hot, schematic). Test mode off reads 0.017 LSB. The test path now blocks both ways (see "Test path open one way" under Switches).
 - **Diagnostic decks without the kit's settings.** The first path diagnostics ran ngspice without the kit's spinit, so BSIM's nf and W compatibility mode was off, and the baseline read 1.08 uA where the sign-off sim of the same deck read 1.10 uA. The diagnostic script now copies the kit's spinit into each run folder and refuses a log without the compatibility mode.
 - **Ripple on the drawn array.** With the extracted array and 80 pF on VBP, the output ripple at ss_hot with IOUT at 0.9 V read 1.259 uA, over the specification's 1.25 uA, and VBP's tracking 0.170 mV (sign-off sim of commit f1e19f2 at ss_hot, extracted). At tt the same commit read 1.00 uA and 0.145 mV, at ss_cold 1.11 uA and 0.149 mV. The extraction puts about 200 fF from VBP to quiet nodes (163 fF to VSS, the MP gate edges' fringe, and 38 fF to the segment nodes) and 256 fF from VBC to VSS and the segment nodes, where the plan allows VBP 30 fF. The decoupling is now 160 pF on VBP and 46 pF on VBC, and the ripple at ss_hot and 0.9 V reads 1.064 uA (sign-off sim of commit 4bebd81 at ss_hot, extracted), 0.93 uA or less elsewhere. VBP then settles after power-up with a time constant of 9 us instead of 5 us, so the function testbench's first code moved from 30 us to 75 us (sign-off sims of commit 75fddf9 at ss_cold and ss_hot, extracted). VBP tracking is still over its 0.06 mV (Supply ripple, Extracted array).
-- **VBP tracking on the drawn array.** With 160 pF of decoupling VBP still lagged VDDA by 0.083 mV at ss_hot with IOUT at 0.9 V, over the plan's 0.06 mV (CI run of commit aa87c4e, extracted), and more decoupling slowed VBP's settling after power-up past the first code. The reference now has four units, each with its own 5 uA sink, and 320 pF, so VBP settles as fast as before and lags by 0.047 mV (sign-off sim of commit 7d72021 at ss_hot, extracted). The supply current rises by 10 uA, to 36.3 uA at tt against the 40 uA limit.
+- **VBP tracking on the drawn array.** With 160 pF of decoupling VBP still lagged VDDA by 0.083 mV at ss_hot with IOUT at 0.9 V, over the plan's 0.06 mV (CI run of commit aa87c4e, extracted), and more decoupling slowed VBP's settling after power-up past the first code. The reference now has four units, each with its own 5 uA sink, and 320 pF, so VBP settles as fast as before and lags by 0.047 mV (CI run of commit 7d72021 at ss_hot, extracted). The supply current rises by 10 uA, to 36.3 uA at tt against the 40 uA limit.
 
 ## Testbenches
 

@@ -56,18 +56,18 @@ The drawn array adds the dummy units and splits each device into its fingers. Th
 
 ## CI time
 
-The CI run of commit aa87c4e, on a clean clone with an empty HOME, took 23 minutes on 8 cores and 123 CPU-minutes in all, faults and the drawn array's own configuration included, while two crossing runs of ngspice shared the machine. On two cores the same work takes about an hour. The times below are those of each run folder, with up to eight runs sharing the cores.
+The CI run of commit 7d72021, on a clean clone with an empty HOME, took 25 minutes on 8 cores and 134 CPU-minutes in all, faults and the drawn array's own configuration included, while two crossing runs of ngspice shared the machine. On two cores the same work takes a little over an hour. The times below are those of each run folder, with up to eight runs sharing the cores.
 
 | Testbench | Runs | Longest run | All runs |
 |---|---|---|---|
-| linearity | 48 | 1.2 min | 35 min |
-| function | 4 | 13.1 min | 50 min |
-| settling | 4 | 4.1 min | 15 min |
-| ripple | 8 | 2.1 min | 14 min |
-| itest | 4 | 1.6 min | 6 min |
-| stability | 4 | 1.3 min | 4 min |
-| model | 4 | 1.0 min | 3 min |
+| linearity | 48 | 1.5 min | 39 min |
+| function | 4 | 13.4 min | 51 min |
+| ripple | 8 | 2.6 min | 19 min |
+| settling | 4 | 4.3 min | 16 min |
+| itest | 4 | 1.9 min | 7 min |
+| stability | 4 | 1.9 min | 6 min |
+| model | 4 | 1.1 min | 4 min |
 | flow | 1 | 1.6 min | 1.6 min |
-| supply | 1 | 1.0 min | 1.0 min |
+| supply | 1 | 1.1 min | 1.1 min |
 
 Of the 48 linearity sweeps, one (ss_cold, IOUT 0.3 V) needed gmin stepping at one point beyond its first, and none needed source stepping or a transient operating point. The function testbench, a 124.5 us transient of the whole circuit with the extracted array, is now the longest run.

@@ -113,7 +113,7 @@ Even 240 pF leaves 0.064 mV, and 0.06 mV with some margin needs about 300 pF, wh
 | two units, 160 pF | 0.083 mV | 0.991 uA | 0.076 LSB, 0.055 LSB | 26.4 uA |
 | four units, 320 pF | 0.047 mV | 0.916 uA | 0.073 LSB, 0.042 LSB | 36.3 uA |
 
-The first row is the CI run of commit aa87c4e and the second the sign-off sims of commit 7d72021 at the same corners, both with the 50 kOhm unit resistor on the extracted array. The drawn array's 0.16 pF from VBP to VSS stays, and most of it is the fringe of the MP gate edges, which Magic gives to the substrate even inside the n-well.
+The first row is the CI run of commit aa87c4e and the second the CI run of commit 7d72021, both with the 50 kOhm unit resistor on the extracted array. The drawn array's 0.16 pF from VBP to VSS stays, and most of it is the fringe of the MP gate edges, which Magic gives to the substrate even inside the n-well.
 
 ## Results at every corner
 
@@ -138,6 +138,17 @@ With the 50 kOhm unit resistor (doc/crossings.md), in the CI run of commit aa87c
 | ff_hot | 0.815 uA, 46 deg | 0.702 uA, 48 deg | 0.077 mV | 0.072 mV | 314 mV |
 
 The larger cascode margin lowers the in-phase ripple at ss_hot and 0.9 V, and VBP tracking there improves from 0.091 mV to 0.083 mV. The smaller degeneration raises the ripple a little where the margin was already wide.
+
+With four reference units and 320 pF on VBP as well (VBP tracking, above), in the CI run of commit 7d72021 on the extracted array:
+
+| Corner | Ripple, 0.9 V | Ripple, 0.3 V | vbp_tracking, 0.9 V | vbp_tracking, 0.3 V | Cascode margin, 0.9 V |
+|---|---|---|---|---|---|
+| tt | 0.786 uA, 50 deg | 0.667 uA, 54 deg | 0.043 mV | 0.041 mV | 261 mV |
+| ss_cold | 0.868 uA, 46 deg | 0.734 uA, 51 deg | 0.044 mV | 0.041 mV | 201 mV |
+| ss_hot | 0.916 uA, 48 deg | 0.690 uA, 56 deg | 0.047 mV | 0.042 mV | 112 mV |
+| ff_hot | 0.738 uA, 51 deg | 0.633 uA, 55 deg | 0.044 mV | 0.042 mV | 314 mV |
+
+Every ripple row is met at every corner and output voltage.
 
 On the schematic, from commits 1f8645b and d9abe98 (the latter changes only the itest testbench), one sign-off sim per corner and output voltage.
 
