@@ -39,19 +39,19 @@ To check the header, the stability deck was built with the ss_cold settings and 
 
 ## Results
 
-Every figure below comes from one `make crossings` run of commit 08523a7, with the linearity runs added in commit 02ede4e (the same circuit), on the drawn array's extraction, with no mismatch. The rows' limits are the specification's, except function_full_scale, test_read, test_select, dump_compliance, vbp_tracking and cascode_margin, which are the project's own. Figures that miss their row are in bold.
+Every figure below comes from one `make crossings` run of commit 08523a7, with the linearity runs added in commit 02ede4e (the same circuit), on the drawn array's extraction, with no mismatch. The ripple and supply rows were run again on commit 7d72021, whose bias block has four reference units and 320 pF on VBP. The other rows are those of commit 08523a7, with two reference units and 160 pF. At the locked corners the change lowered the function testbench's worst code error from 0.076 to 0.073 LSB and its worst test-read error from 0.055 to 0.042 LSB (CI runs of commits aa87c4e and 7d72021), so the function rows below are slightly pessimistic. The rows' limits are the specification's, except function_full_scale, test_read, test_select, dump_compliance, vbp_tracking and cascode_margin, which are the project's own.
 
 | Figure | Row and limit | ss_cold_low_rc | ff_hot_low_vdda | tt_vddd_high | tt_vddd_low | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|---|---|---|
 | phase margin, deg | stability, at least 45 | 66.7 | 63.9 | 64.4 | 64.1 | 66.9 | 61.4 |
-| current beyond the array, uA | supply_current, at most 40 | 26.8 | 27.2 | 26.4 | 26.5 | 26.3 | 26.5 |
+| current beyond the array, uA | supply_current, at most 40 | 36.8 | 37.2 | 36.3 | 36.4 | 36.3 | 36.4 |
 | DNL at 0.9 V, LSB | dnl, at most 0.5 | 0.0009 | 0.0006 | 0.0006 | 0.0004 | 0.0004 | 0.0005 |
 | INL at 0.9 V, LSB | inl, at most 1 | 0.0008 | 0.0005 | 0.0005 | 0.0004 | 0.0004 | 0.0005 |
 | full scale at 0.9 V, uA | full_scale, 1236.75 to 1313.25 | 1272.0 | 1276.1 | 1274.4 | 1275.8 | 1274.7 | 1276.0 |
-| ripple at 0.9 V, uA | supply_ripple, at most 1.25 | 1.04 | 1.00 | 0.93 | 0.82 | 0.83 | 0.91 |
-| ripple at 0.3 V, uA | supply_ripple, at most 1.25 | 0.90 | 0.67 | 0.75 | 0.72 | 0.70 | 0.78 |
-| VBP tracking at 0.9 V, mV | vbp_tracking, at most 0.06 | **0.078** | **0.087** | **0.078** | **0.074** | **0.075** | **0.077** |
-| VBP tracking at 0.3 V, mV | vbp_tracking, at most 0.06 | **0.074** | **0.071** | **0.072** | **0.071** | **0.070** | **0.073** |
+| ripple at 0.9 V, uA | supply_ripple, at most 1.25 | 0.94 | 0.92 | 0.85 | 0.75 | 0.77 | 0.82 |
+| ripple at 0.3 V, uA | supply_ripple, at most 1.25 | 0.80 | 0.62 | 0.68 | 0.65 | 0.65 | 0.70 |
+| VBP tracking at 0.9 V, mV | vbp_tracking, at most 0.06 | 0.045 | 0.048 | 0.045 | 0.042 | 0.043 | 0.045 |
+| VBP tracking at 0.3 V, mV | vbp_tracking, at most 0.06 | 0.044 | 0.040 | 0.041 | 0.040 | 0.040 | 0.042 |
 | cascode margin at 0.9 V, mV | cascode_margin, at least 50 | 267 | 63 | 173 | 349 | 227 | 297 |
 | cascode margin at 0.3 V, mV | cascode_margin, at least 50 | 536 | 577 | 586 | 763 | 641 | 711 |
 | 0 to 255 settling, ns | settling, at most 500 | 12.5 | 13.1 | 16.4 | 16.2 | 19.3 | 17.6 |
@@ -63,13 +63,11 @@ Every figure below comes from one `make crossings` run of commit 08523a7, with t
 | test read, LSB | test_read, at most 0.1 | 0.051 | 0.059 | 0.054 | 0.047 | 0.048 | 0.054 |
 | test select, LSB | test_select, at most 1 | 0.093 | 0.081 | 0.086 | 0.071 | 0.072 | 0.085 |
 
-The function testbench took 10 to 14 minutes a run and the others under 4 minutes. All 48 runs finished without an ngspice error. The headroom deck ran at the four locked corners in the same way (commit 02ede4e), for the comparison below.
+The function testbench took 10 to 14 minutes a run and the others under 4 minutes. All 48 runs of commit 08523a7 and 02ede4e and the 18 reruns of commit 7d72021 finished without an ngspice error. The headroom deck ran at the four locked corners in the same way (commit 02ede4e), for the comparison below.
 
 ## Where a row is missed
 
-- **VBP tracking.** VBP's 1 MHz amplitude relative to VDDA is 0.070 to 0.087 mV, over the plan's 0.06 mV, at every crossing as at every locked corner. The row is open (doc/ripple.md).
-
-Every other figure meets its row at every crossing. The lowest DUMP margin, 27 mV at tt_vddd_high, comes with VDDA at 1.71 V, which lowers the cells' compliance limit of VDDA less 0.7 V.
+No row is missed at any crossing. With two reference units and 160 pF on VBP, the run of commit 08523a7 read 0.070 to 0.087 mV of VBP tracking at every crossing, over the plan's 0.06 mV, as at every locked corner. The lowest DUMP margin, 27 mV at tt_vddd_high, comes with VDDA at 1.71 V, which lowers the cells' compliance limit of VDDA less 0.7 V.
 
 ## Cascode margin at ff_hot_low_vdda
 
