@@ -63,7 +63,7 @@ Every figure below comes from one `make crossings` run of commit 08523a7, with t
 | test read, LSB | test_read, at most 0.1 | 0.051 | 0.059 | 0.054 | 0.047 | 0.048 | 0.054 |
 | test select, LSB | test_select, at most 1 | 0.093 | 0.081 | 0.086 | 0.071 | 0.072 | 0.085 |
 
-The function testbench took 10 to 14 minutes a run and the others under 4 minutes. All 48 runs of commit 08523a7 and 02ede4e and the 18 reruns of commit 7d72021 finished without an ngspice error. The headroom deck ran at the four locked corners in the same way (commit 02ede4e), for the comparison below.
+The function testbench took 10 to 14 minutes a run and the others under 4 minutes. All 48 runs of commits 08523a7 and 02ede4e and the 18 reruns of commit 7d72021 finished without an ngspice error. The headroom deck ran at the four locked corners in the same way (commit 02ede4e), for the comparison below.
 
 ## Where a row is missed
 
