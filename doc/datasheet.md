@@ -69,13 +69,13 @@ Each figure is taken at four corners.
 
 ## Power-up and code changes
 
-IREF may be present before the supplies. VBP settles slowly after power-up because of its large decoupling to VDDA (doc/ripple.md, Extracted array). The function testbench ramps both supplies from 0 V in 10 us with IREF already on, releases RST_N at 20 us and applies its first code at 75 us. The code error, the full-scale and zero-scale errors after power-up and the test figures below were read after that point, and a shorter wait has not been characterised.
+IREF may be present before the supplies. VBP settles slowly after power-up, with a time constant set by its 320 pF of decoupling to VDDA over the conductance of the four reference units (doc/ripple.md, Extracted array). The function testbench ramps both supplies from 0 V in 10 us with IREF already on, releases RST_N at 20 us and applies its first code at 75 us. The code error, the full-scale and zero-scale errors after power-up and the test figures below were read after that point, and a shorter wait has not been characterised.
 
 A new CODE takes effect through the logic and the drivers without a clock. The code path holds no state, so RST_N clears only the test selection.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the CI run of commit aa87c4e (`signoff run` of signoff/idac8.toml and signoff/idac8_array.toml on a clean clone). Every whole-circuit testbench simulates the drawn array after extraction (flat, capacitance only) with the schematics of the bias block, holder, drivers and logic, which are not drawn yet. The Netlist column calls this the extracted array. The rows of the array alone, with the bias block, are marked extracted array with the bias block. The linearity testbench holds each switch gate line at the level its driver gives in DC (VGATE off, VSS on) instead of running the logic and drivers (doc/linearity.md).
+Every figure in this section comes from the CI run of commit 7d72021 (`signoff run` of signoff/idac8.toml and signoff/idac8_array.toml on a clean clone). Every whole-circuit testbench simulates the drawn array after extraction (flat, capacitance only) with the schematics of the bias block, holder, drivers and logic, which are not drawn yet. The Netlist column calls this the extracted array. The rows of the array alone, with the bias block, are marked extracted array with the bias block. The linearity testbench holds each switch gate line at the level its driver gives in DC (VGATE off, VSS on) instead of running the logic and drivers (doc/linearity.md).
 
 Typical is the tt corner. Where a row covers both output voltages or has mismatch samples, the typical figure is the worst of them for an error and their range for a current. Minimum and maximum are taken over the four corners, both output voltages and every mismatch sample that the row covers. Source names the sign-off row, or the bench output for figures that no row judges.
 
@@ -85,27 +85,29 @@ Typical is the tt corner. Where a row covers both output voltages or has mismatc
 | LSB | full scale over 255, IOUT 0.3 and 0.9 V | 4.987 | 5.000 to 5.008 | 5.027 | | uA | extracted array | full_scale |
 | Full scale | code 255, IOUT 0.3 and 0.9 V | 1271.8 | 1275.1 to 1277.1 | 1282.0 | 1236.75 to 1313.25 | uA | extracted array | full_scale |
 | Full scale | code 255, IOUT 0.3 and 0.9 V | 1271.8 | 1275.1 to 1277.1 | 1282.0 | 1236.75 to 1313.25 | uA | extracted array with the bias block | array_full_scale |
-| Full scale | ten mismatch samples, IOUT 0.9 V | 1256.3 | 1259.7 to 1290.5 | 1294.7 | | uA | extracted array | linearity bench, code 255 |
+| Full scale | ten mismatch samples, IOUT 0.9 V | 1263.3 | 1266.8 to 1292.5 | 1296.4 | | uA | extracted array | linearity bench, code 255 |
 | Full-scale change | IOUT from 0.3 V to 0.9 V | -2.22 | -1.99 | -1.72 | | uA | extracted array | full_scale |
-| DNL | ten mismatch samples, IOUT 0.9 V | | 0.1019 | 0.1025 | 0.5 | LSB | extracted array | dnl |
+| DNL | ten mismatch samples, IOUT 0.9 V | | 0.0791 | 0.0798 | 0.5 | LSB | extracted array | dnl |
 | INL | nominal, IOUT 0.3 and 0.9 V | | 0.0015 | 0.0019 | 1 | LSB | extracted array | inl |
-| INL | ten mismatch samples, IOUT 0.9 V | | 0.113 | 0.114 | | LSB | extracted array | linearity bench |
+| INL | ten mismatch samples, IOUT 0.9 V | | 0.119 | 0.120 | | LSB | extracted array | linearity bench |
 | Output compliance | specification rows met at both ends | 0.3 | | 0.9 | 0.3 to 0.9 | V | extracted array | rows at vout 0.3 and 0.9 |
 | Cascode margin | code 255, IOUT 0.3 and 0.9 V, trough of the 50 mV ripple | 112.2 | 261 | | at least 50 | mV | extracted array | cascode_margin |
-| Output ripple | code 255, 50 mV at 1 MHz on VDDA | | 0.861 | 0.991 | 1.25 | uA | extracted array | supply_ripple |
-| Output ripple | code 255, 50 mV at 1 MHz on VDDA | | 0.840 | 0.970 | 1.25 | uA | extracted array with the bias block | array_supply_ripple |
-| Supply current | beyond the steered current, midscale | | 26.4 | | 40 | uA | extracted array | supply_current |
-| Settling | code 0 to 255, within 1 LSB | 13.2 | 18.4 | 18.4 | 500 | ns | extracted array | settling |
+| Output ripple | code 255, 50 mV at 1 MHz on VDDA | | 0.786 | 0.916 | 1.25 | uA | extracted array | supply_ripple |
+| Output ripple | code 255, 50 mV at 1 MHz on VDDA | | 0.763 | 0.894 | 1.25 | uA | extracted array with the bias block | array_supply_ripple |
+| VBP tracking | VBP against VDDA at 1 MHz, code 255, 50 mV on VDDA | | 0.043 | 0.047 | 0.06 | mV | extracted array | vbp_tracking |
+| VBP tracking | VBP against VDDA at 1 MHz, code 255, 50 mV on VDDA | | 0.043 | 0.047 | 0.06 | mV | extracted array with the bias block | array_vbp_tracking |
+| Supply current | beyond the steered current, midscale | | 36.3 | | 40 | uA | extracted array | supply_current |
+| Settling | code 0 to 255, within 1 LSB | 13.1 | 18.5 | 18.5 | 500 | ns | extracted array | settling |
 | Settling | code 255 to 0, within 1 LSB | 16.4 | 18.7 | 25.6 | | ns | extracted array | settling bench, settle_fall_ns |
-| DUMP headroom | below VDDA less 0.7 V, falling steps | 0.053 | 0.123 | | at least 0 | V | extracted array | dump_compliance |
+| DUMP headroom | below VDDA less 0.7 V, falling steps | 0.053 | 0.122 | | at least 0 | V | extracted array | dump_compliance |
 | Holder phase margin | code 0 and 255, IOUT 0.3 and 0.9 V | 58.6 | 64.3 | 71.7 | at least 45 | deg | extracted array | stability |
-| Code error | whole circuit from power-up, code sequence | | 0.068 | 0.076 | 1 | LSB | extracted array | function |
-| Full-scale error | whole circuit from power-up | | 0.018 | 0.39 | 3 | % | extracted array | function_full_scale |
+| Code error | whole circuit from power-up, code sequence | | 0.065 | 0.073 | 1 | LSB | extracted array | function |
+| Full-scale error | whole circuit from power-up | | 0.023 | 0.39 | 3 | % | extracted array | function_full_scale |
 | Zero-scale current | whole circuit from power-up | | 8.9e-5 | 9.7e-5 | 1 | LSB | extracted array | function_zero |
-| Test read | ITEST against the segment's step at IOUT | | 0.050 | 0.055 | 0.1 | LSB | extracted array | test_read |
-| Test select | ITEST against 16 LSB, IOUT against the code less 16 LSB | | 0.078 | 0.085 | 1 | LSB | extracted array | test_select |
-| IOUT shift from ITEST | ITEST from 0.6 V to 0.9 V, IOUT 0.3 V, code 255, test mode off and on | | 0.0015 | 0.0028 | 0.1 | LSB | extracted array | itest_iout_error |
-| ITEST leakage | unselected segments, ITEST 0.9 V, IOUT 0.3 V, test mode off and on | | 0.0015 | 0.0028 | 0.1 | LSB | extracted array | itest_leakage |
+| Test read | ITEST against the segment's step at IOUT | | 0.038 | 0.042 | 0.1 | LSB | extracted array | test_read |
+| Test select | ITEST against 16 LSB, IOUT against the code less 16 LSB | | 0.070 | 0.078 | 1 | LSB | extracted array | test_select |
+| IOUT shift from ITEST | ITEST from 0.6 V to 0.9 V, IOUT 0.3 V, code 255, test mode off and on | | 0.00068 | 0.0014 | 0.1 | LSB | extracted array | itest_iout_error |
+| ITEST leakage | unselected segments, ITEST 0.9 V, IOUT 0.3 V, test mode off and on | | 0.00068 | 0.0014 | 0.1 | LSB | extracted array | itest_leakage |
 | Selected segment shift | ITEST from 0.6 V to 0.9 V | -0.032 | -0.019 | -0.017 | | LSB | extracted array | itest bench, selected_shift_lsb |
 | Model full scale | against the transistors, IOUT 0.3 and 0.9 V | | 0.029 | 0.044 | 1 | % | model and extracted array | model_full_scale |
 | Model midscale | against the transistors, IOUT 0.3 and 0.9 V | | 0.029 | 0.045 | 1 | % | model and extracted array | model_midscale |
@@ -118,9 +120,11 @@ Typical is the tt corner. Where a row covers both output voltages or has mismatc
 
 - Resolution is the design's. The LSB is the full-scale row's figure over 255.
 - The two full-scale rows agree to the printed digits. At code 255 both testbenches hold the switch gates at their DC levels and solve the same bias block and extracted array.
-- The mismatch figures (DNL, and the INL and full scale of the samples) come from ten fixed-seed samples at each corner. One seed gives nearly the same pattern at every corner, and sample 4 has the largest DNL at each of tt and ss_cold.
-- INL of the nominal runs stays below 0.002 LSB, so the INL of the samples is set by mismatch. The largest INL of a sample is the bow of sample 5.
+- The mismatch figures (DNL, and the INL and full scale of the samples) come from ten fixed-seed samples at each corner. One seed gives nearly the same pattern at every corner. Samples 3 and 10 have the largest DNL at every corner and lie within 0.002 LSB of each other, with sample 3 ahead at tt and sample 10 at ss_cold.
+- INL of the nominal runs stays below 0.002 LSB, so the INL of the samples is set by mismatch. The largest INL of a sample is the bow of sample 9, which dips below the line around midscale.
 - The cascode margin is the cascode's VSD less its Vdsat in the trough of the 50 mV ripple, and it bounds the output compliance at 0.9 V. At the crossing of the fast process, 85 C and VDDA 1.71 V with high resistors it is 63 mV with IOUT at 0.9 V (`tclsh crossings/run.tcl -bench ripple ff_hot_low_vdda` on the circuit of commit a67933a, extracted array).
+- VBP tracking is VBP's 1 MHz amplitude relative to VDDA. Its limit of 0.06 mV is the project's own.
+- Every row is met in this run, and no row is open.
 - The model rows compare the Verilog-A model with the transistors at code 255 and code 128 (doc/model.md).
 - The area is that of the drawn array and its switch row. The bias block, holder, drivers and logic are not drawn yet.
 - The logic's timing comes from the OpenROAD flow on the routed block (doc/logic.md).
@@ -205,4 +209,4 @@ Two segments swapped within U0 to U6, or within U7 to U14, read like good ones, 
 
 STROBE may run at up to 10 MHz, a 100 ns period. The counter clocks on the rising edge, and TEST_EN low or RST_N low clears it asynchronously. The testbench strobes at 1 MHz.
 
-The flow signed off the routed logic with STROBE as a 100 ns clock and at most 20 ns from CODE to every enable, at the slow and fast corners with 5 % derate (doc/logic.md). The worst setup slack is 17.71 ns and the worst hold slack 0.228 ns, with no routing violations (CI run of commit aa87c4e, routed layout).
+The flow signed off the routed logic with STROBE as a 100 ns clock and at most 20 ns from CODE to every enable, at the slow and fast corners with 5 % derate (doc/logic.md). The worst setup slack is 17.71 ns and the worst hold slack 0.228 ns, with no routing violations (CI run of commit 7d72021, routed layout).

@@ -21,7 +21,7 @@ An enabled segment goes to IOUT. A dumped one goes to VSS, because the holder si
 
 ## Parameters
 
-The corner figures are model parameters and the offsets are instance parameters. The values below come from the model testbench at each corner in the CI run of commit aa87c4e (extracted array, see Characterisation).
+The corner figures are model parameters and the offsets are instance parameters. The values below come from the model testbench at each corner in the CI run of commit 7d72021 (extracted array, see Characterisation).
 
 | Parameter | Unit | Meaning | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The corner figures are model parameters and the offsets are instance parameters.
 | conductance_b3 | nS | binary segment of 8 units | 103.8 | 89.99 | 115.9 | 108.1 |
 | code_threshold | V | CODE input threshold | 0.9 | 0.9 | 0.9 | 0.9 |
 | offset_u0 to offset_u14, offset_b0 to offset_b3 | A | each segment's current error | 0 | 0 | 0 | 0 |
-| unit spread (record only) | % | sigma over mean of 255 units | 0.573 | 0.579 | 0.545 | 0.568 |
+| unit spread (record only) | % | sigma over mean of 255 units | 0.571 | 0.579 | 0.544 | 0.566 |
 
 The testbench's reference is 5 uA with 1 GOhm across the pin, so reference_current is the source less what that resistor draws at the pin voltage.
 
@@ -46,11 +46,11 @@ The model testbench (benches/model.tcl, bench `model`) runs at the corner that s
 
 - The bias block with the whole array at full scale, IOUT and DUMP held at 0.6 V, gives the full-scale current and so unit_current, and the IREF pin voltage.
 - The bias block with one unary segment and the four binary segments, each with its own switch cell and its own output, gives each segment's conductance from its currents with IOUT at 0.3 V and at 0.9 V.
-- The bias block with 255 units, each on its own output and each drawing its own mismatch, gives the unit spread. The sign-off run of this testbench has no mismatch sample, so this deck switches the kit's mismatch on itself, with the header's fixed seed. We take the spread as sigma over the mean of the 255 units. The mean itself is not used, because it also carries the bias block's own mismatch draw (5.071 uA at tt).
+- The bias block with 255 units, each on its own output and each drawing its own mismatch, gives the unit spread. The sign-off run of this testbench has no mismatch sample, so this deck switches the kit's mismatch on itself, with the header's fixed seed. We take the spread as sigma over the mean of the 255 units. The mean itself is not used, because it also carries the bias block's own mismatch draw (5.082 uA at tt).
 - The analog core (idac8_analog) at code 255 and code 128, with IOUT at 0.3 V and at 0.9 V, gives the transistor currents.
 - The model, with the parameters above and no offsets, runs at the same codes and voltages.
 
-The testbench prints full_scale_error_pct and midscale_error_pct as the larger error of the two output voltages. The table below comes from the CI run of commit aa87c4e, extracted array.
+The testbench prints full_scale_error_pct and midscale_error_pct as the larger error of the two output voltages. The table below comes from the CI run of commit 7d72021, extracted array.
 
 | Corner | Code 255 at 0.3 V, model and transistors | Code 255 at 0.9 V | Code 128 at 0.3 V | Code 128 at 0.9 V | Full-scale error | Midscale error |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The testbench prints full_scale_error_pct and midscale_error_pct as the larger e
 | ss_hot | 1275.780, 1275.331 uA | 1273.556, 1273.114 uA | 640.390, 640.162 uA | 639.277, 639.051 uA | 0.035 % | 0.036 % |
 | ff_hot | 1282.187, 1281.986 uA | 1280.116, 1279.926 uA | 643.607, 643.504 uA | 642.569, 642.472 uA | 0.016 % | 0.016 % |
 
-The rows model_full_scale and model_midscale allow 1 %. At 0.6 V the model and the transistors agreed to within 2 nA at both codes in the tt decks of commit f869164 rerun with IOUT at 0.6 V (schematic), since unit_current comes from the same bias and array. The errors above come from the conductance, which is a straight line through the currents at 0.3 V and 0.9 V while the transistors' output current bends between them. At tt the full-scale deck gives 1276.493 uA at 0.6 V, so against the core's currents at 0.3 V and 0.9 V the output conductance at full scale is 2.1 uS below 0.6 V and 4.5 uS above it (CI run of commit aa87c4e, extracted array). The comparison therefore checks the holder, the segment weights and the assembly of the core against the blocks, and the conductance against the transistors.
+The rows model_full_scale and model_midscale allow 1 %. At 0.6 V the model and the transistors agreed to within 2 nA at both codes in the tt decks of commit f869164 rerun with IOUT at 0.6 V (schematic), since unit_current comes from the same bias and array. The errors above come from the conductance, which is a straight line through the currents at 0.3 V and 0.9 V while the transistors' output current bends between them. At tt the full-scale deck gives 1276.493 uA at 0.6 V, so against the core's currents at 0.3 V and 0.9 V the output conductance at full scale is 2.1 uS below 0.6 V and 4.5 uS above it (CI run of commit 7d72021, extracted array). The comparison therefore checks the holder, the segment weights and the assembly of the core against the blocks, and the conductance against the transistors.
 
 ## Planted fault
 
@@ -78,9 +78,9 @@ The model ran 1000 mismatch sets at tt with IOUT at 0.9 V (`make record` at comm
 
 ## Against the transistor sweeps
 
-The linearity testbench sweeps the transistors with ten fixed-seed mismatch samples at each corner. In the CI run of commit aa87c4e (extracted array, IOUT at 0.9 V) its largest DNL was 0.102 LSB, at ss_cold in sample 4, and the same sample gave 0.102 LSB at tt.
+The linearity testbench sweeps the transistors with ten fixed-seed mismatch samples at each corner. In the CI run of commit 7d72021 (extracted array, IOUT at 0.9 V) its largest DNL was 0.080 LSB, at ss_cold in sample 10. At tt the largest was 0.079 LSB, in sample 3.
 
-Of the record's 1000 sets, 982 have a smaller DNL than that, so it lies at the 98th percentile, below the record's worst of 0.143 LSB. If the ten samples were independent draws from the record's distribution, the largest of them would reach this level about one time in six. The sweep therefore sits at the upper end of the model's distribution but within it. Note that one seed gives nearly the same pattern at every corner, so the forty runs are close to ten draws and not forty.
+Of the record's 1000 sets, 868 have a smaller DNL than that, so it lies at the 87th percentile, well below the record's worst of 0.143 LSB. If the ten samples were independent draws from the record's distribution, the largest of them would reach this level about three times in four. The sweep therefore sits well within the model's distribution. Note that one seed gives nearly the same pattern at every corner, so the forty runs are close to ten draws and not forty.
 
 ## Limits of the model
 
