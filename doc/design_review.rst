@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - V4
      - The plan called the reference cell four units sunk by one copy of IREF, which would set full scale to 0.32 mA.
      - serious as written
-     - The design has two units, each sunk by its own 5 uA copy, and the plan now says so.
+     - Every reference unit is sunk by its own 5 uA copy, so each carries a unit's current. There were two, as the plan now says, and there are four since the fix of F3.
      - full_scale and supply_current rows
    * - F1
      - At ss_cold, mismatch sample 2, code 246 alone read 0.16 LSB high, because ngspice's default reltol of 1e-3 lets the 1.27 mA output settle anywhere within about 1.3 uA and the points solved by gmin stepping ended off their true solution.
