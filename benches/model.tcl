@@ -1,6 +1,7 @@
+source [file join [file dirname [file normalize [info script]]] gates.tcl]
+
 namespace eval model {
   variable root [file dirname [file dirname [file normalize [info script]]]]
-  variable unary_count 15
   variable binary_count 4
   variable characterised_output 0.6
   variable outputs {0.3 0.9}
@@ -69,26 +70,7 @@ proc model::error_pct {model transistors} {
 # Array gate lines for a code, each at VSS (on) or at the gate rail (off), where the drivers hold
 # them in DC
 proc model::gates {code rail} {
-  variable unary_count
-  variable binary_count
-  set upper [expr {$code >> 4}]
-  set out {}
-  set dump {}
-  set test {}
-  for {set segment 0} {$segment < $unary_count} {incr segment} {
-    set on [expr {$upper > $segment}]
-    lappend out [expr {$on ? 0 : $rail}]
-    lappend dump [expr {$on ? $rail : 0}]
-    lappend test $rail
-  }
-  set binary_out {}
-  set binary_dump {}
-  for {set bit 0} {$bit < $binary_count} {incr bit} {
-    set on [expr {($code >> $bit) & 1}]
-    lappend binary_out [expr {$on ? 0 : $rail}]
-    lappend binary_dump [expr {$on ? $rail : 0}]
-  }
-  return [concat $out $dump $test $binary_out $binary_dump]
+  return [lmap on [gates::on $code] {expr {$on ? 0 : $rail}}]
 }
 
 proc model::reference {suffix} {

@@ -1,6 +1,6 @@
 # Linearity sweep
 
-The linearity testbench solves all 256 codes as DC operating points of the analog core (idac8_analog: the bias, the holder and the drawn array's extraction), with IOUT held at 0.3 V or 0.9 V. Each switch gate line is held at one of the two levels its driver gives in DC, VGATE for off and VSS for on. The sweep visits the codes so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order), and each point starts from the solution of the one before. The generator benches/linearity_codes.tcl writes the gate sources, with the thermometer decode of the upper nibble.
+The linearity testbench solves all 256 codes as DC operating points of the analog core (idac8_analog: the bias, the holder and the drawn array's extraction), with IOUT held at 0.3 V or 0.9 V. Each switch gate line is held at one of the two levels its driver gives in DC, VGATE for off and VSS for on. The sweep visits the codes so that each step turns exactly one segment (the upper nibble one thermometer step at a time, the lower nibble in Gray order), and each point starts from the solution of the one before. The generator benches/linearity_codes.tcl writes the gate sources from the decode in benches/gates.tcl, which the model testbench shares.
 
 ## Gate levels
 
