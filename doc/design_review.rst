@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - On a 255 to 0 step at ss_hot, 1.28 mA lands on DUMP while a 5 uA OTA needs about 12 ns to lift the sink gate. DUMP peaks above the cells' compliance and the dumped cells kick VBP.
      - serious
      - The holder's output stage is slew-boosted, and the out switches let go over a few nanoseconds, so DUMP stays below VDDA less 0.7 V.
-     - dump_compliance row; settling bench prints the 255 to 0 and 255 to 128 times
+     - dump_compliance row
    * - R7
      - An uncascoded input mirror with its sink at VBP and its diode 0.3 V higher copies IREF 1 to 9 % wrong.
      - serious

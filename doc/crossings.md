@@ -55,7 +55,6 @@ Every figure below comes from one `make crossings` run of commit 08523a7, with t
 | cascode margin at 0.9 V, mV | cascode_margin, at least 50 | 267 | 63 | 173 | 349 | 227 | 297 |
 | cascode margin at 0.3 V, mV | cascode_margin, at least 50 | 536 | 577 | 586 | 763 | 641 | 711 |
 | 0 to 255 settling, ns | settling, at most 500 | 12.5 | 13.1 | 16.4 | 16.2 | 19.3 | 17.6 |
-| 255 to 0 settling, ns | | 16.8 | 26.0 | 22.2 | 15.7 | 18.6 | 18.3 |
 | DUMP margin, V | dump_compliance, at least 0 | 0.051 | 0.042 | 0.027 | 0.208 | 0.125 | 0.117 |
 | code error, LSB | function, at most 1 | 0.088 | 0.071 | 0.077 | 0.062 | 0.063 | 0.075 |
 | full-scale error, % | function_full_scale, at most 3 | 0.22 | 0.098 | 0.036 | 0.066 | 0.018 | 0.085 |

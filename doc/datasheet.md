@@ -98,7 +98,6 @@ Typical is the tt corner. Where a row covers both output voltages or has mismatc
 | VBP tracking | VBP against VDDA at 1 MHz, code 255, 50 mV on VDDA | | 0.043 | 0.047 | 0.06 | mV | extracted array with the bias block | array_vbp_tracking |
 | Supply current | beyond the steered current, midscale | | 36.3 | | 40 | uA | extracted array | supply_current |
 | Settling | code 0 to 255, within 1 LSB | 13.1 | 18.5 | 18.5 | 500 | ns | extracted array | settling |
-| Settling | code 255 to 0, within 1 LSB | 16.4 | 18.7 | 25.6 | | ns | extracted array | settling bench, settle_fall_ns |
 | DUMP headroom | below VDDA less 0.7 V, falling steps | 0.053 | 0.122 | | at least 0 | V | extracted array | dump_compliance |
 | Holder phase margin | code 0 and 255, IOUT 0.3 and 0.9 V | 58.6 | 64.3 | 71.7 | at least 45 | deg | extracted array | stability |
 | Code error | whole circuit from power-up, code sequence | | 0.065 | 0.073 | 1 | LSB | extracted array | function |

@@ -33,7 +33,7 @@ Each note gives what failed, its cause and the fix.
 - **Boost oscillation.** With a 200/0.5 sink (about 0.7 pF of gate) the kick path relaxation-oscillated and pulled DUMP to 0.02 V. The smaller 0.15 um sink stopped it.
 - **Late kick.** The kick path fired only after DUMP had risen about 0.15 V, because its rest current was far below the pull-up's. A 2.6 pF capacitor on DUMP slows the rise, and a larger kick capacitor and kick and boost devices act sooner.
 - **Sink gate collapse.** On a rising code the OTA pulled the sink gate to about 0 V, and DUMP later overshot to 1.075 V. A follower with a replica bias now holds a floor under the gate.
-- **DUMP overshoot at the slow corners.** On a 255 to 0 step the out switches let go in about 0.5 ns, 1.28 mA landed on DUMP at once, and DUMP peaked above VDDA less 0.7 V at ss_cold and ss_hot. The out switch's turn-off pull-up is now a weak 0.42/2 device, so the current moves to DUMP over a few nanoseconds and the holder follows. In the sign-off run of commit 1a5e324 (schematic) DUMP stays 49 mV below the limit at ss_hot and 50 mV at ss_cold, and the 255 to 0 step settles in 18 ns at ss_hot.
+- **DUMP overshoot at the slow corners.** On a 255 to 0 step the out switches let go in about 0.5 ns, 1.28 mA landed on DUMP at once, and DUMP peaked above VDDA less 0.7 V at ss_cold and ss_hot. The out switch's turn-off pull-up is now a weak 0.42/2 device, so the current moves to DUMP over a few nanoseconds and the holder follows. In the sign-off run of commit 1a5e324 (schematic) DUMP stays 49 mV below the limit at ss_hot and 50 mV at ss_cold.
 - **Static current.** The tail's bias diode branch ran at 5 uA and the block drew 15.8 uA at ss_cold. The branch now runs at 2.5 uA at the same current density.
 
 ## Ripple
